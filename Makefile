@@ -1,0 +1,51 @@
+# berquadcal build, tests, sign-off and design benches
+
+PYTHON ?= python3
+CONFIG := signoff/berquadcal.toml
+CORNER ?= tt
+RUNS := build/design
+
+include rtl/logic.mk
+
+.PHONY: all build test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
+        detector-bench seeds wrong-rotation clean
+
+all: build
+
+build: logic
+
+test: build
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# main job: the calibration at the typical corner with +2% on tank I
+typical: build
+	signoff sim $(CONFIG) cal --corner tt --at asym=0.02
+
+signoff: build
+	signoff run $(CONFIG)
+
+# design benches, outside the sign-off
+trim-codes:
+	$(PYTHON) design/ngrun.py --corner $(CORNER) --cells trim_bank design/trim_codes.sp $(RUNS)/trim_codes_$(CORNER)
+
+coupling-ac:
+	$(PYTHON) design/ngrun.py --corner $(CORNER) --cells bias,coupling_gm design/coupling_ac.sp $(RUNS)/coupling_ac_$(CORNER)
+
+tank-ac:
+	$(PYTHON) design/ngrun.py --corner $(CORNER) design/tank_ac.sp $(RUNS)/tank_ac_$(CORNER)
+
+comparator-bench:
+	$(PYTHON) design/ngrun.py --corner $(CORNER) --cells comparator design/comparator.sp $(RUNS)/comparator_$(CORNER)
+
+detector-bench:
+	$(PYTHON) design/ngrun.py --corner $(CORNER) --cells quad_detector design/detector.sp $(RUNS)/detector_$(CORNER)
+
+seeds:
+	$(PYTHON) design/seeds.py --corner $(CORNER) --count 10
+
+wrong-rotation:
+	$(PYTHON) design/ngrun.py --corner $(CORNER) design/wrong_rotation.sp $(RUNS)/wrong_rotation_$(CORNER)
+	$(PYTHON) scripts/core_post.py --dir $(RUNS)/wrong_rotation_$(CORNER)
+
+clean:
+	rm -rf build

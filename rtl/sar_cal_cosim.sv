@@ -1,0 +1,34 @@
+`timescale 1ns / 1ps
+
+// ngspice d_cosim top for sar_cal (Icarus)
+module sar_cal_cosim (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [4:0] code,
+    output logic       cal_done,
+    output logic       det_pd,
+    output logic       half_en
+);
+
+  // The Icarus shim writes 0 to every input before any process waits on it,
+  // so a reset held low from time 0 gives no negedge and the flip-flops stay
+  // unknown. We hold the internal reset high for one delta cycle to make that
+  // edge at time 0.
+  logic boot = 1'b1;
+
+  initial #0 boot = 1'b0;
+
+  sar_cal core (
+      .clk     (clk),
+      .rst_n   (rst_n | boot),
+      .en      (en),
+      .cmp     (cmp),
+      .code    (code),
+      .cal_done(cal_done),
+      .det_pd  (det_pd),
+      .half_en (half_en)
+  );
+
+endmodule
