@@ -44,7 +44,7 @@ seeds:
 	$(PYTHON) design/seeds.py --corner $(CORNER) --count 10
 
 wrong-rotation:
-	$(PYTHON) design/ngrun.py --corner $(CORNER) design/wrong_rotation.sp $(RUNS)/wrong_rotation_$(CORNER)
+	$(PYTHON) design/ngrun.py --corner $(CORNER) --param force=1 benches/core.sp $(RUNS)/wrong_rotation_$(CORNER) > /dev/null
 	$(PYTHON) scripts/core_post.py --dir $(RUNS)/wrong_rotation_$(CORNER)
 
 clean:

@@ -1,16 +1,11 @@
 core: berquadcal started from rest at midscale with the detector powered down
-.include $ROOT/benches/buffer_load.inc
+.include $ROOT/benches/harness.inc
 .include $ROOT/cells/qcore.sp
 .include $ROOT/cells/berquadcal.sp
 .option method=gear reltol=1e-4
-.param kick_sigma=1u ten=1n force=0
+.param ten=1n force=0
 
-* supply and reference
 Vdd vdd 0 {vdd}
-Iref vdd iref_src dc 50u
-Rref_par vdd iref_src 500k
-Rref iref_src iref 1k
-Cref iref 0 0.2p
 
 * enable, clock held low, code at 10000, half step off, detector and comparator down
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
@@ -28,20 +23,7 @@ Vpd pd_src 0 {vdd}
 Rpd pd_src pd 50
 
 Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
-XbufI ip in vdd 0 buffer_load
-XbufQ qp qn vdd 0 buffer_load
-Xcmpload cmp vdd 0 cmos_load
-
-.subckt cmos_load a vdd vss
-XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-.ends cmos_load
-
-* start-up kick
-* Independent seeded draws across each tank, white to 50 GHz, with the density that .noise
-* finds across the tank before enable. The same sources are the inputs of the noise run.
-IkickI ip in dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
-IkickQ qp qn dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
+Xcmpload cmp vddb 0 cmos_load
 
 * wrong-rotation case, off unless force is set
 * 1 mA at 5 GHz with Q leading I, from 0.2 ns to 5 ns after en, then released
@@ -55,10 +37,9 @@ let density = inoise_spectrum
 let sigma = density*sqrt(0.5/10p)
 let density_pa = density*1e12
 echo "kick_density_pa = $&density_pa"
-set kick = $&sigma
-destroy all
-alterparam kick_sigma = $kick
-reset
+alter @IkickI[trrandom] = [ 2 10p 0 $&sigma 0 ]
+alter @IkickQ[trrandom] = [ 2 10p 0 $&sigma 0 ]
+setplot const
 
 save v(ip) v(in) v(qp) v(qn)
 save v(xdut.xqcore.xcorei.e) v(xdut.xqcore.xcorei.s) v(xdut.xqcore.xcoreq.e) v(xdut.xqcore.xcoreq.s)

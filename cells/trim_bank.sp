@@ -22,8 +22,8 @@ XMub b g vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u m
 * local driver
 XMn1 gb ctrl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMp1 gb ctrl vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XMn2 g gb vss vss sg13_lv_nmos w={wdrv} l=0.13u as={0.3u*wdrv/1u} ad={0.3u*wdrv/1u} ps={2*wdrv+0.6u} pd={2*wdrv+0.6u}
-XMp2 g gb vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u as={0.6u*wdrv/1u} ad={0.6u*wdrv/1u} ps={4*wdrv+0.6u} pd={4*wdrv+0.6u}
+XMn2 g gb vss vss sg13_lv_nmos w={wdrv} l=0.13u as={0.3e-6*wdrv} ad={0.3e-6*wdrv} ps={2*wdrv+0.6e-6} pd={2*wdrv+0.6e-6}
+XMp2 g gb vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u as={0.6e-6*wdrv} ad={0.6e-6*wdrv} ps={4*wdrv+0.6e-6} pd={4*wdrv+0.6e-6}
 .ends trim_unit
 
 * A step of the code is two sub-units, so the half units below are exactly half a step, with the

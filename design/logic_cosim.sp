@@ -17,7 +17,7 @@ Ven en_src 0 pwl(0 0 {en_delay} 0 {en_delay+100p} {vdd})
 Ren en_src en 50
 Cen en 0 10f
 
-* Local driver of each logic output
+* Stand-in for the local driver of each logic output, with a kit capacitor as load
 .subckt logic_buffer in out vdd vss
 XMP1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -44,6 +44,10 @@ Xbuf_half_en half_en_drv half_en vdd 0 logic_buffer
 
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=60p t_fall=60p
+* The logic outputs read 0 at the operating point and take their reset values
+* 0.1 ns into the transient. An Icarus image runs in one analysis of an ngspice
+* process only, and a second one (an op before the transient, or a rerun after
+* reset) sees no ports and leaves the outputs at 0.
 .model sar_cal_logic d_cosim simulation="ivlng" sim_args=["sar_cal.vvp"] delay=100p
 
 * Comparator stand-in

@@ -1,0 +1,115 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that the
+design now carries.
+
+Wrong rotation stayed stable
+----------------------------
+With 300 ohm of degeneration and 100 to 190 fF across it, the coupling pair led by 33 to
+37 degrees at 5 GHz (small signal). Forced into the wrong rotation for 5 ns, the oscillator
+stayed there at 5.60 GHz and 1.0 Vpp. We raised the degeneration to 900 ohm with 150 fF across
+it, which gives 48 to 51 degrees, and the forced start then returns to I leading Q within
+12 ns of enable at tt.
+
+First qcore ran with Q leading I
+--------------------------------
+A collector pulls its own node down, so a straight link between two tanks inverts. The first
+qcore wiring put the straight link from Q to I, the opposite of the intended rotation. The I to
+Q link is now the straight one and the Q to I link is crossed.
+
+Buffer load stalled the transient
+---------------------------------
+An npn13G2 pair as the buffer stand-in stopped with 'timestep too small' once the oscillation
+switched it fully off, the self-heating node stalling at zero current. The stand-in is now an
+sg13_lv pair with resistor loads, which never leaves the model's range.
+
+Tail current collapsed at enable
+--------------------------------
+When en closed the source-side switches, each tail's channel drew about 0.1 pC from its gate
+line. With 1 pF behind a 4.2 kohm filter and a 50 uA diode, the core tails fell to a third of
+their current and took about 15 ns to recover, and start-up took 17.5 ns. Each tail line is now
+fed from a 150 uA diode with 3 to 5 pF and no series filter. The tails settle in about 3 ns and
+start-up takes 4.7 ns at tt.
+
+Trim bank steps were uneven
+---------------------------
+With one cap_cmim and one switch sized per binary group, the sidewall and junction terms did not
+scale with the group, so the midscale step was two steps wide. A half unit of one cap_cmim was
+below the smallest legal size, and two in series left a node with no DC path. Every group is now
+a whole number of one sub-unit (m on the kit devices), and the half step is one sub-unit, so all
+steps are equal by construction.
+
+Trim bank driver stuck low
+--------------------------
+The drivers' junction areas were written as 0.3u*W/1u with W already in metres, which gave
+0.7 mm2 of junction. The MSB group's driver could not lift its gate in a transient, so the MSB
+never switched during a calibration, while every operating-point check looked right. The areas
+are now 0.3e-6*W.
+
+Comparator held its last decision
+---------------------------------
+The StrongARM outputs drove an SR latch of nand gates directly. The latch loaded the two outputs
+differently according to its state, which gave about 2 mV of hysteresis. Each output now drives
+one inverter, and the latch is built of nor gates behind them. Inputs of 0.3 mV resolve in both
+directions at tt.
+
+Icarus image ran only once
+--------------------------
+An Icarus image runs once in an ngspice process. The noise run that sizes the start-up kick
+used it up, and the transient then saw a logic with no ports. The cal bench leaves the logic
+out of the noise run (holding the code at midscale) and brings it in at the reset before the
+transient.
+
+Detector gain too low and of the wrong sign
+-------------------------------------------
+Resistive loads behind a PMOS-cascode fold gave 0.03 to 0.1 V/rad of the wrong sign. Two poles
+in the linear path lagged it by about 90 degrees, so the swapped cells cancelled, and sinks
+smaller than the fold current clipped the switch current. The linear pair now injects straight
+into the switch sources, with sinks equal to the tail, and a 520 ohm delay on the switching
+drive.
+
+Detector gain stuck near 0.6 V/rad
+----------------------------------
+With resistive or self-biased loads the slope was bounded by the load drop or by the Early
+voltage of the four switch drains on each load node. Current-source loads with common-mode
+control and a cross-coupled negative conductance bring it to 2.0 V/rad at tt.
+
+Detector common mode fell at slow_cold
+--------------------------------------
+Self-biased PMOS loads set the common mode to vdd - Vsg, which fell to 0.475 V at slow_cold and
+put the switches in triode. A common-mode amplifier now holds it at 0.6 vdd.
+
+Detector common-mode loop oscillated
+------------------------------------
+At fast_hot the common-mode loop ran a limit cycle near 110 MHz of about 80 mV, from the low
+pole of 80 kohm sense resistors. The sense resistors are now 40 kohm with 220 fF at the control
+node.
+
+Detector switches too soft at weak swing
+----------------------------------------
+Switches of 4 x 0.4 um switched too slowly at 0.6 Vpp. They are now 8 x 0.2 um, with the same
+1.6 um2 for offset.
+
+Detector slow out of power-down
+-------------------------------
+The load control node was pulled to vdd in power-down and slewed back at 10 uA into about 1 pF,
+so the output hardly moved for 25 ns. A series PMOS supply switch now cuts the current, the
+control node is parked at vdet, and the decoupling is smaller. Wake-up still takes about 43 ns
+to settle fully (within 15% by 15 ns), limited by the input bias nodes.
+
+Logic reset lost at time zero
+-----------------------------
+The Icarus shim writes 0 to every input before any process waits on it, so a reset held low
+from time zero gave no edge and every output stayed unknown. The co-simulation top holds the
+internal reset high for one delta cycle, so the reset acts at time zero.
+
+Logic image path lowercased
+---------------------------
+ngspice lowercases the whole .model card, quoted paths included, so an image path with capitals
+failed to load. The image is linked into each run folder and loaded by a plain name.
+
+Verilator co-simulation kept stale outputs
+------------------------------------------
+ngspice's Verilator adapter keeps its last outputs in static storage, so a second transient
+ended on code 15 instead of 21. The logic runs under Icarus instead.

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Figures of the calibration bench from its transient records."""
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import waveform  # noqa: E402
+
+SETTLE_NS = 4.0
+UNTRIMMED_FROM_NS = 8.0
+UNTRIMMED_TO_NS = 16.0
+
+
+def edge(t, v, level, rising, after=0.0):
+    """First crossing of level in the given direction after a time."""
+    above = v >= level
+    steps = np.nonzero((above[1:] if rising else ~above[1:]) & (~above[:-1] if rising else above[:-1]))[0]
+    steps = steps[t[steps] >= after]
+    if steps.size == 0:
+        raise waveform.WaveformError(f"no {'rising' if rising else 'falling'} edge after {after * 1e9:.1f} ns")
+    k = steps[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    run_dir = pathlib.Path(parser.parse_args().dir)
+    waves = waveform.read_wrdata(run_dir / "cal.txt")
+    control = waveform.read_wrdata(run_dir / "control.txt")
+
+    t = waves["time"]
+    i = waves["v(ip)"] - waves["v(in)"]
+    q = waves["v(qp)"] - waves["v(qn)"]
+    tc = control["time"]
+    supply = float(np.median(control["v(vdd)"]))
+    half = supply / 2
+
+    # schedule from the logic's outputs
+    t_enable = edge(tc, control["v(en)"], half, True)
+    t_window = edge(tc, control["v(pd)"], half, False, t_enable)
+    t_done = edge(tc, control["v(cal_done)"], half, True, t_enable)
+    t_after = t_done + SETTLE_NS * 1e-9
+    if t[-1] - t_after < 5e-9:
+        raise waveform.WaveformError("less than 5 ns of record after cal_done")
+
+    # start-up, which must be over when the midscale window opens
+    # The amplitude drops by about a tenth while the detector runs, so each tank is held to the
+    # level that it settled at before the window, not to the level at the end of the record.
+    before = t <= t_window
+    start_i = waveform.settle_time(t[before], i[before], t_enable, final_cycles=10)
+    start_q = waveform.settle_time(t[before], q[before], t_enable, final_cycles=10)
+    print(f"tank_i_90_ns = {(start_i - t_enable) * 1e9:.3f}")
+    print(f"tank_q_90_ns = {(start_q - t_enable) * 1e9:.3f}")
+    print(f"window_open_ns = {(t_window - t_enable) * 1e9:.3f}")
+    if max(start_i, start_q) > t_window:
+        raise waveform.WaveformError("a tank reaches 90% of its amplitude after the midscale window opens")
+
+    # midscale window
+    untrimmed = waveform.quadrature(t, i, q, t_window + UNTRIMMED_FROM_NS * 1e-9,
+                                    t_window + UNTRIMMED_TO_NS * 1e-9)
+    print(f"untrimmed_error_deg = {untrimmed['error_deg']:.3f}")
+
+    # after calibration, detector down
+    trimmed = waveform.quadrature(t, i, q, t_after, t[-1])
+    swing_i = waveform.swing_vpp(t, i, t_after, t[-1])
+    swing_q = waveform.swing_vpp(t, q, t_after, t[-1])
+    after = tc >= t_after
+    bits = [float(np.mean(control[f"v(d{k})"][after])) > half for k in range(5)]
+    code = sum(1 << k for k, bit in enumerate(bits) if bit)
+    print(f"quad_error_deg = {trimmed['error_deg']:.3f}")
+    print(f"lead_deg = {trimmed['lead_deg']:.3f}")
+    print(f"rotation = {trimmed['rotation']}")
+    print(f"code_final = {code}")
+    print(f"cal_done_ns = {(t_done - t_enable) * 1e9:.3f}")
+    print(f"power_mw = {supply * float(np.mean(control['supply_current'][after])) * 1e3:.3f}")
+    print(f"amp_imbalance_pct = {waveform.imbalance_pct(swing_i, swing_q):.3f}")
+    print(f"freq_ghz = {waveform.frequency(t, i, t_after, t[-1]) / 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (waveform.WaveformError, OSError) as error:
+        print(f"cal_post: {error}", file=sys.stderr)
+        sys.exit(1)
