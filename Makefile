@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/berquadcal.toml
 CORNER ?= tt
+JOBS ?= 2
 RUNS := build/design
 
 include rtl/logic.mk
@@ -41,7 +42,7 @@ detector-bench:
 	$(PYTHON) design/ngrun.py --corner $(CORNER) --cells quad_detector design/detector.sp $(RUNS)/detector_$(CORNER)
 
 seeds:
-	$(PYTHON) design/seeds.py --corner $(CORNER) --count 10
+	$(PYTHON) design/seeds.py --corner $(CORNER) --count 10 --jobs $(JOBS)
 
 wrong-rotation:
 	$(PYTHON) design/ngrun.py --corner $(CORNER) --param force=1 benches/core.sp $(RUNS)/wrong_rotation_$(CORNER) > /dev/null

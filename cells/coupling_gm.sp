@@ -14,8 +14,9 @@ XRb1 vdd b1 vss rppd w=0.5u l=9.6u b=0
 XRb2 vdd b2 vss rppd w=0.5u l=9.6u b=0
 
 * pair
-XQ1 outp b1 e1 vss npn13G2 Nx=4
-XQ2 outn b2 e2 vss npn13G2 Nx=4
+* mean self-heating as a fixed rise, as in lc_core, 0.6 mW at 3.3 K/mW
+XQ1 outp b1 e1 vss npn13G2 Nx=4 selft=0 dtemp=2
+XQ2 outn b2 e2 vss npn13G2 Nx=4 selft=0 dtemp=2
 
 * degeneration between the emitters, so no DC flows in it
 * 900 ohm with 150 fF across it gives a small-signal lead near 50 degrees at 5 GHz. A 33 to

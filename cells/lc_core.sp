@@ -2,9 +2,12 @@
 .subckt lc_core p n vtail en vbase vdd vss
 
 * switching pair
-* Nx = 4 keeps Vbe near 0.88 V at 1.1 mA and -20 C, which sets the tail headroom
-XQ1 p bp e vss npn13G2 Nx=4
-XQ2 n bn e vss npn13G2 Nx=4
+* Nx = 4 keeps Vbe near 0.88 V at 1.1 mA and -20 C, which sets the tail headroom.
+* The model's thermal node stalled the solver at 105 C, where each device cuts off once a cycle.
+* Its time constant is about 5 ns, so only the mean rise counts: selft=0 with dtemp=3 for the
+* 1 mW that each device dissipates at 3.3 K/mW.
+XQ1 p bp e vss npn13G2 Nx=4 selft=0 dtemp=3
+XQ2 n bn e vss npn13G2 Nx=4 selft=0 dtemp=3
 
 * base feedback from the opposite collector
 * 80 fF against about 30 fF of base input gives a divider near 0.7 and a loop gain above 3

@@ -1,31 +1,40 @@
-comparator decisions and speed
+comparator decisions, speed and power-down current
 .option method=gear reltol=1e-4
+.param vdiff=0.5m vcm=0.6
 Vdd vdd 0 {vdd}
-.param vdiff=2m vcm=0.6
+
+* clock falls at 4 ns and every 8 ns after, the input flips at 22 ns
 Vclk clks 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
 Rclk clks clk 50
-Vpd pd 0 0
+Vpd pds 0 pwl(0 0 40n 0 40.1n {vdd})
+Rpd pds pd 50
+
+* detector-like sources: 5 kohm into 0.5 pF on each input
 Vcm cm 0 {vcm}
-Vp inp_s cm pwl(0 {vdiff} 20n {vdiff} 20.1n {-vdiff})
-Rp inp_s inp 2k
-Cp inp 0 1p
-Rn cm inn 2k
-Cn inn 0 1p
+Vp inp_s cm pwl(0 {vdiff} 22n {vdiff} 22.1n {-vdiff})
+Rp inp_s inp 5k
+Cp inp 0 0.5p
+Rn cm inn 5k
+Cn inn 0 0.5p
+
 X1 inp inn clk pd out vdd 0 comparator
-Xload out vss_dummy vdd 0 inv_load
-Vdmy vss_dummy 0 0
-.subckt inv_load a y vdd vss
-XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-.ends
+XM1 y out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XM2 y out vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
 .control
-tran 5p 40n
-print v(x1.ck)[100] 
-meas tran out_high avg v(out) from=14n to=16n
-meas tran out_low avg v(out) from=30n to=32n
-meas tran t_fall when v(clk)=0.6 fall=3
-meas tran t_out when v(out)=0.6 cross=1
-let delay_ps = (t_out - t_fall)*1e12
-print out_high out_low delay_ps
+tran 5p 56n
+meas tran out_pos find v(out) at=19.5n
+meas tran out_neg find v(out) at=35.5n
+meas tran t_clk when v(clk)=0.6 fall=4
+meas tran t_out when v(out)=0.6 fall=1 td=20n
+meas tran idd_off avg i(Vdd) from=50n to=56n
+let decides_pos = out_pos gt 0.6
+let decides_neg = out_neg lt 0.6
+let delay_ps = (t_out - t_clk)*1e12
+let idd_off_ua = -idd_off*1e6
+echo "decides_pos = $&decides_pos"
+echo "decides_neg = $&decides_neg"
+echo "delay_ps = $&delay_ps"
+echo "idd_off_ua = $&idd_off_ua"
 .endc
 .end

@@ -113,3 +113,12 @@ Verilator co-simulation kept stale outputs
 ------------------------------------------
 ngspice's Verilator adapter keeps its last outputs in static storage, so a second transient
 ended on code 15 instead of 21. The logic runs under Icarus instead.
+
+Solver stalled in the npn13G2 at fast_hot
+-----------------------------------------
+Two of the four calibration runs at fast_hot stopped with 'timestep too small' in a core
+npn13G2, at 67 ns and 145 ns. At 105 C and 1.5 Vpp each device cuts off once a cycle, and the
+model's self-heating node stalls there. The thermal time constant is about 5 ns, 25 cycles, so
+only the mean rise matters. The oscillating npn13G2s now run with selft=0 and a fixed dtemp of
+3 K (core, about 1 mW each) or 2 K (coupling, about 0.6 mW), from the model's 3.3 K/mW. The core
+figures at tt, slow_cold and fast_hot moved by less than 0.1%.
