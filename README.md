@@ -57,7 +57,37 @@ estimated wire loads.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with estimated wire loads and the PDK's devices,
+from the whole sign-off run `signoff run signoff/berquadcal.toml` of this first cut (SIGNOFF
+OPEN). The worst value over the corners tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff,
+1.26 V, 105 C) and over three fixed-seed mismatch samples is given where the row asks for them.
+Nothing is extracted from a layout yet, and nothing comes from the model.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Frequency | 4.5 to 5.5 GHz | 4.736 to 5.214 GHz | slow_cold, fast_hot | met on the schematic |
+| Start-up to 90% of amplitude | at most 10 ns | 5.59 ns | slow_cold | met |
+| Swing of the weaker phase | at least 0.6 Vpp | 0.98 Vpp | slow_cold | met on the schematic |
+| Quadrature error after calibration, +2% on I, typical | at most 3.0 deg | 0.003 deg | tt | met |
+| The same at every corner | at most 3.0 deg | 0.76 deg | slow_cold | met |
+| The same with mismatch | at most 3.0 deg | 1.67 deg | slow_cold, sample 3 | met |
+| Quadrature error after calibration, -2% on I, with mismatch | at most 3.0 deg | 1.60 deg | tt, sample 3 | met |
+| Untrimmed error at midscale, +2% on I | printed | 9.0 to 12.9 deg | | stretch |
+| cal_done after enable | at most 150 ns | 117.2 ns | every run | met |
+| Supply power after calibration | at most 12 mW | 8.26 mW | tt, sample 2 | met |
+| Amplitude imbalance after calibration | at most 2% | 6.8% | slow_cold, sample 3 | stretch, missed |
+| Wrong rotation given way (own row) | at most 16 ns | 15 ns | slow_cold | met |
+| Phase noise at 1 MHz | at most -100 dBc/Hz | | | not built yet |
+| Model against transistors | within 25% | | | not built yet |
+| Logic bench, reset test, flow | | | | not built yet |
+
+Without mismatch the calibration ends on code 6 at tt and fast_hot and 7 at slow_cold (24 to
+27 at -2%), and the error before it is 10.1 to 13.2 degrees. After calibration the IP draws
+8.29 mW at tt (6.2 mW at slow_cold, 10.3 mW at fast_hot, where no limit applies). The power
+counts the IP's own supply and its reference current, not the bench's buffer loads or the
+co-simulated logic. The design benches and their results are in `doc/design_benches.rst`, the
+design review's findings in `doc/design_review.rst` and the failures met on the way in
+`doc/failures.rst`.
 
 ## Use
 
@@ -83,4 +113,9 @@ and `seeds` (the core bench from ten seeds, counting rotations). They run in `bu
 
 ## Simulation time
 
-SIMTIME_TEXT
+One calibration run simulates 155 ns at a 2 ps maximum step with the logic co-simulated. The
+first one timed at slow_cold took 8 minutes 30 seconds alone on a core, and about 12 minutes
+with seven others running beside it, so the bench allows 30 minutes. The whole sign-off
+(15 calibration runs, six core runs) took 22 minutes 24 seconds on 8 cores, and CI adds about a
+minute of installation, build and tests. On a 2-core machine the same CI would take about
+80 minutes, inside the 120-minute limit but far over the 30 minutes that CI aims at.
