@@ -8,18 +8,23 @@ RUNS := build/design
 
 include rtl/logic.mk
 
-.PHONY: all build test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
+.PHONY: all deps build test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
         detector-bench seeds wrong-rotation clean
 
 all: build
 
+# Python packages that the measurement imports, installed when missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
 build: logic
 
-test: build
+test: deps build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # main job: the calibration at the typical corner with +2% on tank I
-typical: build
+typical: deps build
 	signoff sim $(CONFIG) cal --corner tt --at asym=0.02
 
 signoff: build
