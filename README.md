@@ -116,6 +116,7 @@ and `seeds` (the core bench from ten seeds, counting rotations). They run in `bu
 One calibration run simulates 155 ns at a 2 ps maximum step with the logic co-simulated. The
 first one timed at slow_cold took 8 minutes 30 seconds alone on a core, and about 12 minutes
 with seven others running beside it, so the bench allows 30 minutes. The whole sign-off
-(15 calibration runs, six core runs) took 22 minutes 24 seconds on 8 cores, and CI adds about a
-minute of installation, build and tests. On a 2-core machine the same CI would take about
+(15 calibration runs, six core runs) took 22 minutes 24 seconds on 8 cores. The whole of
+`.ci/run`, in a fresh clone with an empty HOME, took 23 minutes 29 seconds on the same 8-core
+machine. On a 2-core machine the same CI would take about
 80 minutes, inside the 120-minute limit but far over the 30 minutes that CI aims at.
