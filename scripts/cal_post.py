@@ -77,7 +77,8 @@ def main():
     print(f"rotation = {trimmed['rotation']}")
     print(f"code_final = {code}")
     print(f"cal_done_ns = {(t_done - t_enable) * 1e9:.3f}")
-    print(f"power_mw = {supply * float(np.mean(control['supply_current'][after])) * 1e3:.3f}")
+    current = waveform.time_average(tc, control["supply_current"], t_after, tc[-1])
+    print(f"power_mw = {supply * current * 1e3:.3f}")
     print(f"amp_imbalance_pct = {waveform.imbalance_pct(swing_i, swing_q):.3f}")
     print(f"freq_ghz = {waveform.frequency(t, i, t_after, t[-1]) / 1e9:.4f}")
 

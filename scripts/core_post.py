@@ -25,7 +25,7 @@ def logged(run_dir, name):
 
 def first_reach(t, value, t_start, fraction=0.9, final_window=5e-9):
     """Time after t_start at which value first holds fraction of its final mean."""
-    final = np.mean(value[t >= t[-1] - final_window])
+    final = waveform.time_average(t, value, t[-1] - final_window, t[-1])
     after = t >= t_start
     reached = np.nonzero(after & (value >= fraction * final))[0]
     if final <= 0 or reached.size == 0:

@@ -106,6 +106,17 @@ def _window(t, t0, t1):
     return start, stop
 
 
+def time_average(t, v, t0=None, t1=None):
+    """Mean of v over time in the window, weighting each sample by the step around it."""
+    t, v = _series(t, v)
+    start, stop = _window(t, t0, t1)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveformError(f"fewer than two samples in [{start:.6g}, {stop:.6g}] s")
+    span = t[inside]
+    return float(np.trapezoid(v[inside], span) / (span[-1] - span[0]))
+
+
 def _band(t, v, start, stop):
     inside = v[(t >= start) & (t <= stop)]
     if inside.size < 3:

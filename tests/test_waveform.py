@@ -375,3 +375,21 @@ def test_bad_swings(swings):
 def test_zero_swings():
     with pytest.raises(WaveformError):
         waveform.imbalance_pct(0.0, 0.0)
+
+
+def test_time_average_weights_by_step():
+    # A square current sampled 100 times more densely while high: the sample mean reads
+    # about 0.99 of the peak, the time average its true mean of one half.
+    t = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1.01e-9, 2e-9, 100)])
+    v = np.where(t <= 1e-9, 1.0, 0.0)
+    assert np.mean(v) > 0.9
+    assert waveform.time_average(t, v) == pytest.approx(0.5, abs=0.01)
+    assert waveform.time_average(t, v, 1.2e-9, 2e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_time_average_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 50)
+    with pytest.raises(WaveformError):
+        waveform.time_average(t, np.full(50, np.nan))
+    with pytest.raises(WaveformError):
+        waveform.time_average(t, np.ones(50), 2e-9, 3e-9)

@@ -74,7 +74,7 @@ Nothing is extracted from a layout yet, and nothing comes from the model.
 | Quadrature error after calibration, -2% on I, with mismatch | at most 3.0 deg | 1.60 deg | tt, sample 3 | met |
 | Untrimmed error at midscale, +2% on I | printed | 9.0 to 12.9 deg | | stretch |
 | cal_done after enable | at most 150 ns | 117.2 ns | every run | met |
-| Supply power after calibration | at most 12 mW | 8.26 mW | tt, sample 2 | met |
+| Supply power after calibration | at most 12 mW | 8.29 mW | tt, sample 2 | met |
 | Amplitude imbalance after calibration | at most 2% | 6.8% | slow_cold, sample 3 | stretch, missed |
 | Wrong rotation given way (own row) | at most 16 ns | 15 ns | slow_cold | met |
 | Phase noise at 1 MHz | at most -100 dBc/Hz | | | not built yet |
@@ -83,9 +83,12 @@ Nothing is extracted from a layout yet, and nothing comes from the model.
 
 Without mismatch the calibration ends on code 6 at tt and fast_hot and 7 at slow_cold (24 to
 27 at -2%), and the error before it is 10.1 to 13.2 degrees. After calibration the IP draws
-8.29 mW at tt (6.2 mW at slow_cold, 10.3 mW at fast_hot, where no limit applies). The power
+8.33 mW at tt (6.2 mW at slow_cold, 10.5 mW at fast_hot, where no limit applies). The power
 counts the IP's own supply and its reference current, not the bench's buffer loads or the
-co-simulated logic. The design benches and their results are in `doc/design_benches.rst`, the
+co-simulated logic. It is the time-weighted mean of the supply current. The sign-off run first
+printed a plain mean of the samples, which ngspice packs around edges and which read 0.3 to 1.1%
+low (8.26 mW at worst), and the power figures here were recomputed from that same run's records
+with the corrected scripts/cal_post.py. The design benches and their results are in `doc/design_benches.rst`, the
 design review's findings in `doc/design_review.rst` and the failures met on the way in
 `doc/failures.rst`.
 
