@@ -1,6 +1,6 @@
 * berquadcal: quadrature oscillator with its inductors, bias, detector and comparator
 .subckt berquadcal ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd vss
-Xbias iref vtail_core vtail_cpl vbase vdet vdd vss bias
+Xbias iref vtail_core vtail_cpl vbase idet vdd vss bias
 Xqcore ip in qp qn vtail_core vtail_cpl vbase en d4 d3 d2 d1 d0 hs vdd vss qcore
 XLI ip in vdd tank_inductor
 XLQ qp qn vdd tank_inductor
@@ -8,7 +8,7 @@ XLQ qp qn vdd tank_inductor
 * detection
 * More capacitance on tank I lowers its lead over Q, and the detector output rises with that lead,
 * so cmp is high while tank I still needs capacitance.
-Xdet ip in qp qn detp detn pd vdet vdd vss quad_detector
+Xdet ip in qp qn detp detn pd idet vdd vss quad_detector
 Xcmp detp detn clk pd cmp vdd vss comparator
 
 * estimated wire loads

@@ -1,10 +1,8 @@
 * bias: always-on degenerated mirror from iref with decoupled outputs
-.subckt bias iref vtail_core vtail_cpl vbase vdet vdd vss
+.subckt bias iref vtail_core vtail_cpl vbase idet vdd vss
 
 * reference, 50 uA sunk from the iref pin
-* 5 um at 1 um also serves the detector bias directly, so vdet needs no branch of its own
 XMref iref iref vss vss sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XRdet iref vdet vss rppd w=0.5u l=8u b=0
 
 * nmos side of the mirror, 50 uA into each pmos diode
 XMn1 pgate iref vss vss sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
@@ -17,6 +15,12 @@ XMpc ntail_core pgate sp1 vdd sg13_lv_pmos w=30u l=1u ng=6 as=5.1p ad=5.1p ps=34
 XRp1 vdd sp1 vss rppd w=3u l=4u b=0
 XMpp ntail_cpl pgate sp2 vdd sg13_lv_pmos w=30u l=1u ng=6 as=5.1p ad=5.1p ps=34u pd=34u
 XRp2 vdd sp2 vss rppd w=3u l=4u b=0
+
+* detector bias, 50 uA sourced into the detector's own diode
+* The detector gets a current, not a voltage, so its power-up and power-down never reach the
+* reference node that sets the tails.
+XMpdet idet pgate sp3 vdd sg13_lv_pmos w=10u l=1u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
+XRp3 vdd sp3 vss rppd w=1u l=4u b=0
 
 * tail references
 * When en closes the tail switches, the tails' channels draw about 0.1 pC from their gate line.
@@ -42,9 +46,8 @@ XMreps srep vdd vss vss sg13_lv_nmos w=2.73u l=0.13u as=0.46p ad=0.46p ps=3.3u p
 XRtc ntail_core vtail_core vss rppd w=4u l=0.5u b=0
 XRtp ntail_cpl vtail_cpl vss rppd w=4u l=0.5u b=0
 
-* decoupling: 5 pF and 3 pF on the tail lines, 1 pF on vbase and vdet
+* decoupling: 5 pF and 3 pF on the tail lines, 1 pF on vbase
 XCd1 vtail_core vss cap_cmim w=58u l=58u
 XCd2 vtail_cpl vss cap_cmim w=45u l=45u
 XCd3 vbase vdd cap_cmim w=25u l=25u
-XCd4 vdet vss cap_cmim w=25u l=25u
 .ends bias

@@ -1,5 +1,9 @@
 * Quadrature phase detector: two folded Gilbert cells with swapped ports
-.subckt quad_detector ip in qp qn outp outn pd vdet vdd vss
+.subckt quad_detector ip in qp qn outp outn pd idet vdd vss
+
+* own reference diode on the 50 uA from the bias, with 1 pF decoupling
+XMdiode vdet vdet vss vss sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XCdiode vdet vss cap_cmim w=25u l=25u
 
 * local power-down inverter, minimum size
 XMinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -2,7 +2,8 @@ coupling pair transadmittance at 5 GHz
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 50u
-Xb iref vtail_core vtail_cpl vbase vdet vdd 0 bias
+Xb iref vtail_core vtail_cpl vbase idet vdd 0 bias
+Ridet idet 0 10k
 
 * source tank at vdd common mode, destination collectors held at vdd by ammeters
 Vin inp inn dc 0 ac 1

@@ -7,9 +7,8 @@
 Vsup vdd 0 {vdd}
 Vidd vdd vdd_det 0
 
-* always-on bias as made in the bias block
-Idet vdd vdet 50u
-XMdet vdet vdet 0 0 sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+* bias current, as the bias block sources it
+Idet vdd idet 50u
 
 * tanks at vdd, I leading Q by phi1 and by phi2 after tstep
 Bip sip 0 V = {vdd} + {amp}*sin(2*pi*{fosc}*time + pi/180*({phi1} + ({phi2}-{phi1})*min(max((time-{tstep})/{tramp},0),1)))
@@ -42,7 +41,7 @@ Vmqn tqn qn 0
 * power-down from the logic, 100 ps edge
 Vpd pd 0 dc {pd0*vdd} pwl(0 {pd0*vdd} {tpd} {pd0*vdd} {tpd+100p} {pd1*vdd})
 
-XDUT ip in qp qn outp outn pd vdet vdd_det 0 quad_detector
+XDUT ip in qp qn outp outn pd idet vdd_det 0 quad_detector
 
 * comparator input pair stand-in
 XMcmpp vdd outp 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -12,27 +12,30 @@ PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 OSDI = PDK / "libs.tech/ngspice/osdi"
 
-# process, vdd, temp, res/cap/hbt library suffix, as in the locked corner table
+# process, vdd, temp, then the res, cap and hbt libraries, as in the locked corner table; the last
+# five are the crossings that the specification's ranges allow
 CORNERS = {
-    "tt": ("tt", 1.20, 27, "typ"),
-    "slow_cold": ("ss", 1.14, -20, "wcs"),
-    "fast_hot": ("ff", 1.26, 105, "bcs"),
-    "slow_hot_low": ("ss", 1.14, 105, "wcs"),
-    "fast_cold_high": ("ff", 1.26, -20, "bcs"),
-    "fast_hot_low": ("ff", 1.14, 105, "bcs"),
+    "tt": ("tt", 1.20, 27, "typ", "typ", "typ"),
+    "slow_cold": ("ss", 1.14, -20, "wcs", "wcs", "wcs"),
+    "fast_hot": ("ff", 1.26, 105, "bcs", "bcs", "bcs"),
+    "slow_hot_low": ("ss", 1.14, 105, "wcs", "wcs", "wcs"),
+    "fast_hot_low": ("ff", 1.14, 105, "bcs", "bcs", "bcs"),
+    "fast_cold_high": ("ff", 1.26, -20, "bcs", "bcs", "bcs"),
+    "slow_bcs_passives": ("ss", 1.14, -20, "bcs", "bcs", "wcs"),
+    "fast_wcs_passives": ("ff", 1.26, 105, "wcs", "wcs", "bcs"),
 }
 
 
 def header(corner, mismatch, seed, vdd=None, cells=None):
-    process, supply, temp, passive = CORNERS[corner]
+    process, supply, temp, res, cap, hbt = CORNERS[corner]
     suffix = "_mismatch" if mismatch else ""
     dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[process]
     lines = [
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}{suffix}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}{suffix}",
-        f".lib {MODELS}/cornerRES.lib res_{passive}{suffix}",
-        f".lib {MODELS}/cornerCAP.lib cap_{passive}{suffix}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{passive}{suffix}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{suffix}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{suffix}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}{suffix}",
         f".lib {MODELS}/cornerDIO.lib {dio}",
         f".option seed={seed}",
         f".temp {temp}",
