@@ -27,7 +27,7 @@ test: deps build
 
 # main job: the calibration at the typical corner with +2% on tank I
 typical: deps build
-	signoff sim $(CONFIG) cal --corner tt --at asym=0.02
+	signoff sim $(CONFIG) cal --corner tt --at asym=0.02 --samples 0
 
 signoff: build
 	signoff run $(CONFIG)

@@ -14,11 +14,16 @@ Vclk clk_src 0 0
 Rclk clk_src clk 50
 Vd4 d4_src 0 {vdd}
 Rd4 d4_src d4 50
-Vd3 d3 0 0
-Vd2 d2 0 0
-Vd1 d1 0 0
-Vd0 d0 0 0
-Vhs hs 0 0
+Vd3 d3_src 0 0
+Rd3 d3_src d3 50
+Vd2 d2_src 0 0
+Rd2 d2_src d2 50
+Vd1 d1_src 0 0
+Rd1 d1_src d1 50
+Vd0 d0_src 0 0
+Rd0 d0_src d0 50
+Vhs hs_src 0 0
+Rhs hs_src hs 50
 Vpd pd_src 0 {vdd}
 Rpd pd_src pd 50
 
@@ -48,6 +53,9 @@ save v(xdut.xqcore.xcpliq.e1) v(xdut.xqcore.xcpliq.e2) v(xdut.xqcore.xcpliq.s1) 
 save @n.xdut.xqcore.xcorei.xmtail.nsg13_lv_nmos[ids] @n.xdut.xqcore.xcoreq.xmtail.nsg13_lv_nmos[ids]
 save @n.xdut.xqcore.xcplqi.xmt1.nsg13_lv_nmos[ids] @n.xdut.xqcore.xcpliq.xmt1.nsg13_lv_nmos[ids]
 save @n.xdut.xqcore.xcorei.xmtail.nsg13_lv_nmos[vdss] @n.xdut.xqcore.xcplqi.xmt1.nsg13_lv_nmos[vdss]
+save v(xdut.xqcore.xcorei.bp) v(xdut.xqcore.xcorei.bn) v(xdut.xqcore.xcoreq.bp) v(xdut.xqcore.xcoreq.bn)
+save v(xdut.vbase) v(vdd)
+save v(xdut.xqcore.xbanki.xd3.a) v(xdut.xqcore.xbanki.xd3.b) v(xdut.xqcore.xbankq.xd4.a) v(xdut.xqcore.xbankq.xd4.b)
 tran 2p 30n 0 2p
 
 set wr_singlescale
@@ -68,6 +76,18 @@ let emitter_cpl2 = v(xdut.xqcore.xcplqi.e2)
 let emitter_cpl3 = v(xdut.xqcore.xcpliq.e1)
 let emitter_cpl4 = v(xdut.xqcore.xcpliq.e2)
 wrdata tails.txt tail_i tail_q cpl_qi cpl_iq vds_core vds_coreq vds_cpl vdss_core vdss_cpl switch_core emitter_cpl1 emitter_cpl2 emitter_cpl3 emitter_cpl4
+
+* core base-collector junctions, vbase below vdd, off trim sub-units of both banks
+let vbc_i1 = v(xdut.xqcore.xcorei.bp) - v(ip)
+let vbc_i2 = v(xdut.xqcore.xcorei.bn) - v(in)
+let vbc_q1 = v(xdut.xqcore.xcoreq.bp) - v(qp)
+let vbc_q2 = v(xdut.xqcore.xcoreq.bn) - v(qn)
+let vbase_drop = v(vdd) - v(xdut.vbase)
+let trim_i_a = v(xdut.xqcore.xbanki.xd3.a)
+let trim_i_b = v(xdut.xqcore.xbanki.xd3.b)
+let trim_q_a = v(xdut.xqcore.xbankq.xd4.a)
+let trim_q_b = v(xdut.xqcore.xbankq.xd4.b)
+wrdata junctions.txt vbc_i1 vbc_i2 vbc_q1 vbc_q2 vbase_drop trim_i_a trim_i_b trim_q_a trim_q_b
 let ten_ns = 1
 echo "enable_at_ns = $&ten_ns"
 .endc

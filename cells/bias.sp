@@ -26,21 +26,34 @@ XRp3 vdd sp3 vss rppd w=1u l=4u b=0
 * When en closes the tail switches, the tails' channels draw about 0.1 pC from their gate line.
 * We feed each line from a 150 uA diode (about 500 ohm) with 3 to 5 pF on it and no series
 * filter, so the dip stays near 15% and recovers in under 2 ns.
-* core: 1/14.7 of the 2.2 mA tail, with a copy of its enable switch held on
-XMtc ntail_core ntail_core tsc vss sg13_lv_nmos w=10.9u l=0.3u ng=2 as=1.85p ad=1.85p ps=12u pd=12u
+* core: 1/12.7 of the 1.9 mA tail, with a copy of its enable switch held on
+* 1.9 mA rather than 2.2 mA keeps the fast_hot swing, and with it the base-collector peaks, down
+XMtc ntail_core ntail_core tsc vss sg13_lv_nmos w=12.6u l=0.3u ng=2 as=2.14p ad=2.14p ps=13.9u pd=13.9u
 XMtcs tsc vdd vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 as=1.4p ad=1.4p ps=9.2u pd=9.2u
 * coupling: 1/4.33 of each 0.65 mA coupling tail
 XMtp ntail_cpl ntail_cpl tsp vss sg13_lv_nmos w=11.5u l=0.3u ng=2 as=1.96p ad=1.96p ps=12.6u pd=12.6u
 XMtps tsp vdd vss vss sg13_lv_nmos w=8.3u l=0.13u ng=2 as=1.41p ad=1.41p ps=9.3u pd=9.3u
 
 * base bias
-* vbase sits one resistor drop (about 60 mV with the core base currents) below vdd, so the
-* tails get all the headroom that the supply allows. The diode and tail replica carry the
-* 50 uA that sets the drop.
-XRvb vdd vbase vss rppd w=1u l=3.4u b=0
-XQrep vbase vbase erep vss npn13G2 Nx=1
-XMrep erep vtail_core srep vss sg13_lv_nmos w=3.64u l=0.3u as=0.62p ad=0.62p ps=4.3u pd=4.3u
-XMreps srep vdd vss vss sg13_lv_nmos w=2.73u l=0.13u as=0.46p ad=0.46p ps=3.3u pd=3.3u
+* vbase stands one Vbe above the headroom that a core tail and its switch need: a diode-connected
+* npn13G2 near the core devices' current density (Nx = 1 at 250 to 370 uA against 240 uA per
+* emitter in the core) on a margin resistor and a replica of the tail and switch at the same gate.
+* The bases then fall with Vbe when hot, which keeps the core's base-collector junctions below
+* 0.4 V forward at the peaks.
+XQrep vbase vbase hrep vss npn13G2 Nx=1 selft=0 dtemp=3
+* about 0.18 V of margin
+XRm hrep erep vss rppd w=2u l=4.6u b=0
+* The replica is 64 um, so the feed holds it near its knee. Its drain then rises when hot as the
+* core tail's saturation voltage does.
+XMrep erep vtail_core srep vss sg13_lv_nmos w=64u l=0.3u ng=8 as=10.9p ad=10.9p ps=72u pd=72u
+XMreps srep vdd vss vss sg13_lv_nmos w=15u l=0.13u ng=3 as=2.55p ad=2.55p ps=18u pd=18u
+
+* feed, 7 x 50 uA from a wide pmos with no degeneration
+* At slow_cold the stack would stand within 40 mV of vdd, so the feed leaves saturation there and
+* vbase stops about 60 mV under vdd with 250 uA in the diode.
+XMnf pfeed iref vss vss sg13_lv_nmos w=5u l=1u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+XMpfd pfeed pfeed vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16 as=13.6p ad=13.6p ps=90u pd=90u
+XMpf vbase pfeed vdd vdd sg13_lv_pmos w=560u l=0.3u ng=112 as=95.2p ad=95.2p ps=630u pd=630u
 
 * tail lines tied straight to their diodes
 XRtc ntail_core vtail_core vss rppd w=4u l=0.5u b=0

@@ -18,13 +18,6 @@ XcplIQ ip in qp qn vtail_cpl en vdd vss coupling_gm
 XbankI ip in d4 d3 d2 d1 d0 vss vss vdd vss trim_bank
 XbankQ qp qn vss vdd vdd vdd vdd vdd hs vdd vss trim_bank
 
-* estimated wire loads
-* 15 fF on each tank node for the routes between cores, pairs and banks, 5 fF on each bias line
-XWip ip vss cparasitic c=15f
-XWin in vss cparasitic c=15f
-XWqp qp vss cparasitic c=15f
-XWqn qn vss cparasitic c=15f
-XWtc vtail_core vss cparasitic c=5f
-XWtp vtail_cpl vss cparasitic c=5f
-XWvb vbase vss cparasitic c=5f
+* No estimated wire loads: the drawn layout's extraction carries the real ones, and LVS would
+* compare the estimates as devices.
 .ends qcore

@@ -1,6 +1,6 @@
 comparator decisions, speed and power-down current
 .option method=gear reltol=1e-4
-.param vdiff=0.5m vcm=0.6
+.param vdiff=0.5m vcm=0.68
 Vdd vdd 0 {vdd}
 
 * clock falls at 4 ns and every 8 ns after, the input flips at 22 ns
@@ -9,13 +9,13 @@ Rclk clks clk 50
 Vpd pds 0 pwl(0 0 40n 0 40.1n {vdd})
 Rpd pds pd 50
 
-* detector-like sources: 5 kohm into 0.5 pF on each input
+* detector-like sources: the output filter's 5.2k rppd and the wire load on each input
 Vcm cm 0 {vcm}
 Vp inp_s cm pwl(0 {vdiff} 22n {vdiff} 22.1n {-vdiff})
-Rp inp_s inp 5k
-Cp inp 0 0.5p
-Rn cm inn 5k
-Cn inn 0 0.5p
+XRp inp_s inp 0 rppd w=0.5u l=10u b=0
+XCp inp 0 cparasitic c=5f
+XRn cm inn 0 rppd w=0.5u l=10u b=0
+XCn inn 0 cparasitic c=5f
 
 X1 inp inn clk pd out vdd 0 comparator
 XM1 y out 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -1,143 +1,106 @@
-* quad_detector design bench
+quad_detector design bench: gain, settling, power-down current, wake-up and the bias disturbance
+.include $ROOT/cells/bias.sp
+.include $ROOT/cells/comparator.sp
+.option method=gear reltol=1e-4
+.param fosc=5e9 amp=0.15 phi1=85 phi2=95 tstep=16n tramp=20p
+.param tdown=28n tup=80n
+.csparam amp_typ=0.25
 
-.param fosc=5e9 amp=0.25 phi1=85 phi2=95 tstep=10n tramp=20p
-.param pd0=0 pd1=0 tpd=5n aci=0 acq=0
+* supplies, with the detector and comparator on their own ammeter
+Vdd vdd 0 {vdd}
+Vdet vdd vdd_det 0
 
-* supply, with the detector current on its own branch
-Vsup vdd 0 {vdd}
-Vidd vdd vdd_det 0
+* reference current into the real bias block, which sources idet
+Iref vdd iref_src dc 50u
+Rref_par vdd iref_src 500k
+Rref iref_src iref 1k
+Cref iref 0 0.2p
+Xbias iref vtail_core vtail_cpl vbase idet vdd 0 bias
 
-* bias current, as the bias block sources it
-Idet vdd idet 50u
-
-* tanks at vdd, I leading Q by phi1 and by phi2 after tstep
+* tanks at vdd, I leading Q by phi1 and then by phi2
 Bip sip 0 V = {vdd} + {amp}*sin(2*pi*{fosc}*time + pi/180*({phi1} + ({phi2}-{phi1})*min(max((time-{tstep})/{tramp},0),1)))
 Bin sin 0 V = {vdd} - {amp}*sin(2*pi*{fosc}*time + pi/180*({phi1} + ({phi2}-{phi1})*min(max((time-{tstep})/{tramp},0),1)))
 Bqp sqp 0 V = {vdd} + {amp}*sin(2*pi*{fosc}*time)
 Bqn sqn 0 V = {vdd} - {amp}*sin(2*pi*{fosc}*time)
+XRsip sip ip 0 rppd w=2u l=0.7u b=0
+XRsin sin in 0 rppd w=2u l=0.7u b=0
+XRsqp sqp qp 0 rppd w=2u l=0.7u b=0
+XRsqn sqn qn 0 rppd w=2u l=0.7u b=0
 
-* differential small-signal drive for the input capacitance
-Vacip aip sip dc 0 ac {aci}
-Vacin ain sin dc 0 ac {aci} 180
-Vacqp aqp sqp dc 0 ac {acq}
-Vacqn aqn sqn dc 0 ac {acq} 180
+* power-down from the logic, 100 ps edges
+Vpd pd_src 0 pwl(0 0 {tdown} 0 {tdown+100p} {vdd} {tup} {vdd} {tup+100p} 0)
+Rpd pd_src pd 50
 
-* tank source impedance, about 100 ohm and 100 fF
-XRsip aip tip 0 rppd w=2u l=0.7u b=0
-XRsin ain tin 0 rppd w=2u l=0.7u b=0
-XRsqp aqp tqp 0 rppd w=2u l=0.7u b=0
-XRsqn aqn tqn 0 rppd w=2u l=0.7u b=0
-XCtip tip 0 cap_cmim w=8u l=8u
-XCtin tin 0 cap_cmim w=8u l=8u
-XCtqp tqp 0 cap_cmim w=8u l=8u
-XCtqn tqn 0 cap_cmim w=8u l=8u
-
-* ammeters at the detector inputs
-Vmip tip ip 0
-Vmin tin in 0
-Vmqp tqp qp 0
-Vmqn tqn qn 0
-
-* power-down from the logic, 100 ps edge
-Vpd pd 0 dc {pd0*vdd} pwl(0 {pd0*vdd} {tpd} {pd0*vdd} {tpd+100p} {pd1*vdd})
-
-XDUT ip in qp qn outp outn pd idet vdd_det 0 quad_detector
-
-* comparator input pair stand-in
-XMcmpp vdd outp 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcmpn vdd outn 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-.option method=gear reltol=1e-4
+Xdet ip in qp qn detp detn pd idet vdd_det 0 quad_detector
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
+Rclk clk_src clk 50
+Xcmp detp detn clk pd cmp vdd_det 0 comparator
+XMl1 cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMl2 cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
-let omega = 2*pi*5e9
+save v(detp) v(detn) i(vdet) v(idet) v(xdet.vdet) v(xbias.pgate) v(vtail_core) v(xdet.xcore.vbw) v(xdet.ctl)
 
-* input capacitance at 5 GHz, on (pd low) and powered down
-save i(vmip) i(vmin) i(vmqp) i(vmqn) v(ip) v(in) v(qp) v(qn)
-alterparam amp = 0
-foreach state 0 1
-  alterparam pd0 = $state
-  alterparam pd1 = $state
-  alterparam aci = 1
-  alterparam acq = 0
-  reset
-  ac lin 1 5e9 5e9
-  let cip = imag(i(vmip)/v(ip))/omega*1e15
-  let cin = imag(i(vmin)/v(in))/omega*1e15
-  alterparam aci = 0
-  alterparam acq = 1
-  reset
-  ac lin 1 5e9 5e9
-  let cqp = imag(i(vmqp)/v(qp))/omega*1e15
-  let cqn = imag(i(vmqn)/v(qn))/omega*1e15
-  set cip_$state = $&ac1.cip
-  set cin_$state = $&ac1.cin
-  set cqp_$state = $&cqp
-  set cqn_$state = $&cqn
-  destroy all
-end
-
-* phase step from 85 to 95 degrees at 10 ns, typical then weak swing
-save v(outp) v(outn) i(vidd)
-alterparam aci = 0
-alterparam acq = 0
-alterparam pd0 = 0
-alterparam pd1 = 0
-foreach swing 0.25 0.15
+* gain and settling, weak swing and then typical swing
+foreach swing 0.15 0.25
   alterparam amp = $swing
+  alterparam tdown = 100n
   reset
-  tran 2p 20n 0 2p
-  let vd = v(outp) - v(outn)
-  let vc = (v(outp) + v(outn))/2
-  meas tran vlow avg vd from=7n to=10n
-  meas tran vhigh avg vd from=17n to=20n
-  meas tran vcm avg vc from=17n to=20n
-  meas tran idd avg i(vidd) from=17n to=20n
-  let err = abs(vd - vhigh) - 0.05*abs(vhigh - vlow)
-  meas tran tlast when err=0 cross=last
+  tran 2p 28n 0 2p
+  let vd = v(detp) - v(detn)
+  meas tran vlow avg vd from=11.8n to=11.95n
+  meas tran vfirst avg vd from=19.8n to=19.95n
+  meas tran vhigh avg vd from=27.8n to=27.95n
   let gain = (vhigh - vlow)/(10*pi/180)
-  let settle = (tlast - 10n)*1e9
-  let idd_ma = idd*1e3
-  set gain_$swing = $&gain
-  set vcm_$swing = $&vcm
-  set settle_$swing = $&settle
-  set idd_$swing = $&idd_ma
+  let residue = 100*(vhigh - vfirst)/(vhigh - vlow)
+  set gain_$swing = "$&gain"
+  set residue_$swing = "$&residue"
   destroy all
 end
 
-* powered down, then woken at 5 ns with I leading Q by 95 degrees
-alterparam amp = 0.25
+* on at 95 degrees, down at 28 ns, up again at 80 ns
+alterparam amp = 0.15
 alterparam phi1 = 95
-alterparam phi2 = 95
-alterparam pd0 = 1
-alterparam pd1 = 0
+alterparam tdown = 28n
 reset
-tran 2p 60n 0 2p
-let vd = v(outp) - v(outn)
-meas tran ioff avg i(vidd) from=1n to=4.5n
-meas tran vfinal avg vd from=55n to=60n
+tran 2p 112n 0 2p
+let vd = v(detp) - v(detn)
+meas tran vfinal avg vd from=107.8n to=107.95n
+meas tran ioff avg i(vdet) from=70n to=80n
+meas tran pgate_on avg v(xbias.pgate) from=20n to=28n
+meas tran pgate_min min v(xbias.pgate) from=28n to=112n
+meas tran pgate_max max v(xbias.pgate) from=28n to=112n
+meas tran tail_on avg v(vtail_core) from=20n to=28n
+meas tran tail_min min v(vtail_core) from=28n to=112n
+meas tran tail_max max v(vtail_core) from=28n to=112n
+meas tran idet_on avg v(idet) from=20n to=28n
+meas tran idet_min min v(idet) from=28n to=112n
+meas tran idet_max max v(idet) from=28n to=112n
+meas tran vbw_on avg v(xdet.xcore.vbw) from=20n to=28n
+meas tran vbw_off avg v(xdet.xcore.vbw) from=75n to=80n
+meas tran ctl_on avg v(xdet.ctl) from=20n to=28n
+meas tran ctl_off avg v(xdet.ctl) from=75n to=80n
 let err = abs(vd - vfinal) - 0.05*abs(vfinal)
-meas tran twake when err=0 cross=last
+meas tran twake when err=0 cross=last from=80n to=107.95n
+let wake_ns = (twake - 80.05n)*1e9
 let idd_off_ua = ioff*1e6
-let wake = (twake - 5.05n)*1e9
+let pgate_dip_mv = 1e3*max(abs(pgate_min - pgate_on), abs(pgate_max - pgate_on))
+let tail_dip_mv = 1e3*max(abs(tail_min - tail_on), abs(tail_max - tail_on))
+let idet_step_mv = 1e3*max(abs(idet_min - idet_on), abs(idet_max - idet_on))
+let vbw_park_mv = 1e3*(vbw_off - vbw_on)
+let ctl_park_mv = 1e3*(ctl_off - ctl_on)
 
-echo gain_v_per_rad = $gain_0.25
-echo gain_weak_v_per_rad = $gain_0.15
-echo vout_cm = $vcm_0.25
-echo vout_cm_weak = $vcm_0.15
-echo settle_ns = $settle_0.25
-echo settle_weak_ns = $settle_0.15
-echo wake_ns = $&wake
-echo idd_on_ma = $idd_0.25
-echo idd_off_ua = $&idd_off_ua
-echo cin_on_ip_ff = $cip_0
-echo cin_on_in_ff = $cin_0
-echo cin_on_qp_ff = $cqp_0
-echo cin_on_qn_ff = $cqn_0
-echo cin_off_ip_ff = $cip_1
-echo cin_off_in_ff = $cin_1
-echo cin_off_qp_ff = $cqp_1
-echo cin_off_qn_ff = $cqn_1
+echo "gain_v_per_rad = $gain_0.15"
+echo "gain_typical_v_per_rad = $gain_0.25"
+echo "residue_first_decision_pct = $residue_0.15"
+echo "residue_typical_pct = $residue_0.25"
+echo "wake_ns = $&wake_ns"
+echo "idd_off_ua = $&idd_off_ua"
+echo "pgate_excursion_mv = $&pgate_dip_mv"
+echo "vtail_core_excursion_mv = $&tail_dip_mv"
+echo "idet_excursion_mv = $&idet_step_mv"
+echo "vbw_park_offset_mv = $&vbw_park_mv"
+echo "ctl_park_offset_mv = $&ctl_park_mv"
 .endc
 
 .end

@@ -29,7 +29,9 @@ XCL out vss cap_cmim w=5u l=5u
 * Calibration logic
 Alogic_in [clk rst_n en cmp] [clk_d rst_n_d en_d cmp_d] logic_in
 Acal [clk_d rst_n_d en_d cmp_d]
-+ [code4_d code3_d code2_d code1_d code0_d cal_done_d det_pd_d half_en_d] sar_cal_logic
++ [code4_x code3_d code2_d code1_d code0_d cal_done_d det_pd_x half_en_d] sar_cal_logic
+Acode4_inv code4_x code4_d reset_inverter
+Adet_pd_inv det_pd_x det_pd_d reset_inverter
 Acal_out [code4_d code3_d code2_d code1_d code0_d cal_done_d det_pd_d half_en_d]
 + [code4_drv code3_drv code2_drv code1_drv code0_drv cal_done_drv det_pd_drv half_en_drv]
 + logic_out
@@ -44,10 +46,11 @@ Xbuf_half_en half_en_drv half_en vdd 0 logic_buffer
 
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=60p t_fall=60p
-* The logic outputs read 0 at the operating point and take their reset values
-* 0.1 ns into the transient. An Icarus image runs in one analysis of an ngspice
-* process only, and a second one (an op before the transient, or a rerun after
-* reset) sees no ports and leaves the outputs at 0.
+* The image's outputs read 0 at the operating point, so the two that are 1 in
+* reset leave it inverted and are inverted back here. An Icarus image runs in
+* one analysis of an ngspice process only, and a second one (an op before the
+* transient, or a rerun after reset) sees no ports and leaves the outputs at 0.
+.model reset_inverter d_inverter rise_delay=10p fall_delay=10p
 .model sar_cal_logic d_cosim simulation="ivlng" sim_args=["sar_cal.vvp"] delay=100p
 
 * Comparator stand-in

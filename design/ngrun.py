@@ -50,7 +50,7 @@ def header(corner, mismatch, seed, vdd=None, cells=None):
 
 
 def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {OSDI}/{name}" for name in
               ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")

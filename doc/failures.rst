@@ -122,3 +122,35 @@ model's self-heating node stalls there. The thermal time constant is about 5 ns,
 only the mean rise matters. The oscillating npn13G2s now run with selft=0 and a fixed dtemp of
 3 K (core, about 1 mW each) or 2 K (coupling, about 0.6 mW), from the model's 3.3 K/mW. The core
 figures at tt, slow_cold and fast_hot moved by less than 0.1%.
+
+Calibration run cost set by the start-up kick
+---------------------------------------------
+A calibration run of the first cut took 460 CPU-seconds at slow_cold on the machine where it
+was timed, 129,551 time points in 155 ns. Most of the points came from the start-up kick. Each
+new trrandom draw is a breakpoint, and with a draw every 10 ps ngspice restarted its step five
+times in every 10 ps (0.5, 1, 2, 4 ps) for the whole record, whatever the tolerances. Device
+evaluation took 89% of the time, so KLU would not have helped. The kick now holds each draw
+for 100 ps and is sized up by 1/sinc(0.5) to keep its density at 5 GHz. With that, the maximum
+step sets the points. Gear at 5 ps moved the frequency by 0.5% from its numerical damping, so
+the bench runs trapezoidal steps of at most 5 ps with reltol 1e-3, and the record ends once
+the held state has been read.
+
+Calibration started from the logic's pre-reset state
+----------------------------------------------------
+ngspice solves the operating point before Icarus drives any output, so every logic output
+read 0 there: the detector was powered up and the code was 00000. Reset then drove pd and
+code bit 4 high about 1 ns into the transient, and the bias settled for some 40 ns. Those two
+outputs now leave the co-simulated image inverted and pass through XSPICE inverters, which do
+drive 1 at the operating point, so the run starts from the reset state with the bias settled
+and enable can follow the release of reset at once.
+
+Held state kept drifting after cal_done
+---------------------------------------
+With the detector on its own bias branch, the swing no longer fell after power-down, but the
+phase error after calibration still moved by about 0.015 degrees per nanosecond at slow_cold
+until the record ended. Saving every node showed the cause in the trim bank. The off nodes of
+groups switched off during the search (16 sub-units of d3, switched off 60 ns before) were
+still climbing from 0 V towards their park level 85 ns later, because the pmos that parks
+them from vdd/2 is barely on at ss and -20 C. Their junction capacitance moved the tank with
+them. The cal post script now fails a run whose held state moves between the two halves of
+its window.

@@ -6,11 +6,22 @@ module sar_cal_cosim (
     input  logic       rst_n,
     input  logic       en,
     input  logic       cmp,
-    output logic [4:0] code,
+    output logic [4:0] code_x,
     output logic       cal_done,
-    output logic       det_pd,
+    output logic       det_pd_n,
     output logic       half_en
 );
+
+  // ngspice solves its operating point before Icarus drives any output, and
+  // there every output reads 0. Code bit 4 and the power-down are 1 in reset,
+  // so they leave the image inverted and the deck inverts them back with
+  // XSPICE inverters, which do drive 1 at the operating point. The circuit
+  // then starts from the reset state.
+  logic [4:0] code;
+  logic       det_pd;
+
+  assign code_x   = code ^ 5'b10000;
+  assign det_pd_n = ~det_pd;
 
   // The Icarus shim writes 0 to every input before any process waits on it,
   // so a reset held low from time 0 gives no negedge and the flip-flops stay

@@ -11,8 +11,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import waveform  # noqa: E402
 
 SETTLE_NS = 4.0
+HELD_NS = 10.0
+BEFORE_NS = 6.0
+LINE_GUARD_NS = 0.5
 UNTRIMMED_FROM_NS = 8.0
 UNTRIMMED_TO_NS = 16.0
+
+# The held state counts as steady when its two halves agree this closely.
+STEADY_SWING_PCT = 0.5
+STEADY_PHASE_DEG = 0.05
+STEADY_CURRENT_PCT = 0.5
 
 
 def edge(t, v, level, rising, after=0.0):
@@ -24,6 +32,41 @@ def edge(t, v, level, rising, after=0.0):
         raise waveform.WaveformError(f"no {'rising' if rising else 'falling'} edge after {after * 1e9:.1f} ns")
     k = steps[0]
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def check_held_state(tc, control, t_done, half):
+    """Fail unless, from just after cal_done to the end, the detector is down, the half step is
+    off and no code line crosses half the supply."""
+    after = tc >= t_done + LINE_GUARD_NS * 1e-9
+    if np.count_nonzero(after) < 2:
+        raise waveform.WaveformError("no record after cal_done")
+    if np.min(control["v(pd)"][after]) <= half:
+        raise waveform.WaveformError("the detector is powered up again after cal_done")
+    if np.max(control["v(hs)"][after]) >= half:
+        raise waveform.WaveformError("the half step is on after cal_done")
+    for bit in range(5):
+        line = control[f"v(d{bit})"][after]
+        if np.min(line) <= half < np.max(line):
+            raise waveform.WaveformError(f"code bit {bit} moves after cal_done")
+
+
+def check_steady(t, i, q, tc, current, t0, t1):
+    """Fail unless the swing, the phase and the supply current agree in both halves of the held
+    window, so the figures are read in a steady state."""
+    middle = (t0 + t1) / 2
+    halves = [(t0, middle), (middle, t1)]
+    swings = [waveform.weaker(waveform.swing_vpp(t, i, a, b), waveform.swing_vpp(t, q, a, b))[0]
+              for a, b in halves]
+    errors = [waveform.quadrature(t, i, q, a, b)["error_deg"] for a, b in halves]
+    currents = [waveform.time_average(tc, current, a, b) for a, b in halves]
+    drift_swing = 100 * abs(swings[1] - swings[0]) / swings[1]
+    drift_phase = abs(errors[1] - errors[0])
+    drift_current = 100 * abs(currents[1] - currents[0]) / abs(currents[1])
+    print(f"held_swing_drift_pct = {drift_swing:.3f}")
+    print(f"held_phase_drift_deg = {drift_phase:.4f}")
+    print(f"held_current_drift_pct = {drift_current:.3f}")
+    if drift_swing > STEADY_SWING_PCT or drift_phase > STEADY_PHASE_DEG or drift_current > STEADY_CURRENT_PCT:
+        raise waveform.WaveformError("the held state is still moving at the end of the record")
 
 
 def main():
@@ -45,8 +88,9 @@ def main():
     t_window = edge(tc, control["v(pd)"], half, False, t_enable)
     t_done = edge(tc, control["v(cal_done)"], half, True, t_enable)
     t_after = t_done + SETTLE_NS * 1e-9
-    if t[-1] - t_after < 5e-9:
-        raise waveform.WaveformError("less than 5 ns of record after cal_done")
+    if t[-1] - t_after < HELD_NS * 1e-9 * 0.999:
+        raise waveform.WaveformError(f"less than {HELD_NS:g} ns of held record after cal_done")
+    check_held_state(tc, control, t_done, half)
 
     # start-up, which must be over when the midscale window opens
     # The amplitude drops by about a tenth while the detector runs, so each tank is held to the
@@ -57,6 +101,7 @@ def main():
     print(f"tank_i_90_ns = {(start_i - t_enable) * 1e9:.3f}")
     print(f"tank_q_90_ns = {(start_q - t_enable) * 1e9:.3f}")
     print(f"window_open_ns = {(t_window - t_enable) * 1e9:.3f}")
+    print(f"startup_ns = {(max(start_i, start_q) - t_enable) * 1e9:.3f}")
     if max(start_i, start_q) > t_window:
         raise waveform.WaveformError("a tank reaches 90% of its amplitude after the midscale window opens")
 
@@ -65,10 +110,20 @@ def main():
                                     t_window + UNTRIMMED_TO_NS * 1e-9)
     print(f"untrimmed_error_deg = {untrimmed['error_deg']:.3f}")
 
-    # after calibration, detector down
+    # after calibration, detector down and the held state steady
+    check_steady(t, i, q, tc, control["supply_current"], t_after, t[-1])
     trimmed = waveform.quadrature(t, i, q, t_after, t[-1])
     swing_i = waveform.swing_vpp(t, i, t_after, t[-1])
     swing_q = waveform.swing_vpp(t, q, t_after, t[-1])
+
+    # weaker swing across the power-down, against the last compare with the detector on
+    t_before = t_done - BEFORE_NS * 1e-9
+    if t_before < t_window:
+        raise waveform.WaveformError("cal_done rises less than 6 ns after the midscale window opens")
+    before_swing, _ = waveform.weaker(waveform.swing_vpp(t, i, t_before, t_done),
+                                      waveform.swing_vpp(t, q, t_before, t_done))
+    after_swing, _ = waveform.weaker(swing_i, swing_q)
+    print(f"swing_change_pct = {100 * abs(after_swing - before_swing) / before_swing:.3f}")
     after = tc >= t_after
     bits = [float(np.mean(control[f"v(d{k})"][after])) > half for k in range(5)]
     code = sum(1 << k for k, bit in enumerate(bits) if bit)

@@ -55,6 +55,7 @@ def main():
     run_dir = pathlib.Path(parser.parse_args().dir)
     waves = waveform.read_wrdata(run_dir / "core.txt")
     tails = waveform.read_wrdata(run_dir / "tails.txt")
+    junctions = waveform.read_wrdata(run_dir / "junctions.txt")
     t_enable = logged(run_dir, "enable_at_ns") * 1e-9
 
     t = waves["time"]
@@ -91,6 +92,16 @@ def main():
     print(f"cpl_margin_mv = {(cpl_vds - np.max(tails['vdss_cpl'][steady])) * 1e3:.1f}")
     print(f"switch_drop_max_mv = {np.max(tails['switch_core'][steady]) * 1e3:.2f}")
     print(f"cpl_emitter_min_v = {emitters:.4f}")
+
+    # junctions and device ratings over the steady window
+    tj = junctions["time"]
+    steady = tj >= tj[-1] - STEADY_NS * 1e-9
+    vbc = max(np.max(junctions[name][steady]) for name in ("vbc_i1", "vbc_i2", "vbc_q1", "vbc_q2"))
+    trim = [junctions[name][steady] for name in ("trim_i_a", "trim_i_b", "trim_q_a", "trim_q_b")]
+    print(f"vbc_max_v = {vbc:.4f}")
+    print(f"vbase_below_vdd_mv = {np.min(junctions['vbase_drop'][steady]) * 1e3:.1f}")
+    print(f"trim_node_max_v = {max(np.max(node) for node in trim):.4f}")
+    print(f"trim_node_min_v = {min(np.min(node) for node in trim):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Input capacitance of the detector at 5 GHz from a transient, on and powered down."""
+import argparse
+import concurrent.futures
+import itertools
+import pathlib
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NGRUN = ROOT / "design/ngrun.py"
+FREQUENCY = 5e9
+NODES = ("ip", "in", "qp", "qn")
+
+# Tanks at vdd drive the detector through 100 ohm, I leading Q by 90 degrees, with the comparator
+# clocked on its outputs. Zero-volt sources at the inputs read each input current.
+DECK = """detector input current
+.option method=gear reltol=1e-4
+.param fosc=5e9 amp=0.15 pdlevel=0
+Vdd vdd 0 {vdd}
+Iref vdd iref_src dc 50u
+Rref_par vdd iref_src 500k
+Rref iref_src iref 1k
+Cref iref 0 0.2p
+Xbias iref vtail_core vtail_cpl vbase idet vdd 0 bias
+Bip sip 0 V = {vdd} + {amp}*sin(2*pi*{fosc}*time + pi/2)
+Bin sin 0 V = {vdd} - {amp}*sin(2*pi*{fosc}*time + pi/2)
+Bqp sqp 0 V = {vdd} + {amp}*sin(2*pi*{fosc}*time)
+Bqn sqn 0 V = {vdd} - {amp}*sin(2*pi*{fosc}*time)
+XRsip sip tip 0 rppd w=2u l=0.7u b=0
+XRsin sin tin 0 rppd w=2u l=0.7u b=0
+XRsqp sqp tqp 0 rppd w=2u l=0.7u b=0
+XRsqn sqn tqn 0 rppd w=2u l=0.7u b=0
+Vmip tip ip 0
+Vmin tin in 0
+Vmqp tqp qp 0
+Vmqn tqn qn 0
+Vpd pd 0 {pdlevel*vdd}
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
+Rclk clk_src clk 50
+Xdet ip in qp qn detp detn pd idet vdd 0 quad_detector
+Xcmp detp detn clk pd cmp vdd 0 comparator
+.control
+save v(ip) v(in) v(qp) v(qn) i(vmip) i(vmin) i(vmqp) i(vmqn)
+tran 1p 6n 0 1p
+wrdata inputs.txt v(ip) i(vmip) v(in) i(vmin) v(qp) i(vmqp) v(qn) i(vmqn)
+.endc
+.end
+"""
+
+
+def fundamental(time, values, start, stop):
+    grid = numpy.linspace(start, stop, 2001)[:-1]
+    samples = numpy.interp(grid, time, values)
+    return 2 * numpy.mean(samples * numpy.exp(-2j * numpy.pi * FREQUENCY * grid))
+
+
+def capacitances(folder):
+    table = numpy.loadtxt(folder / "inputs.txt")
+    time = table[:, 0]
+    start, stop = 4e-9, 6e-9
+    result = {}
+    for index, node in enumerate(NODES):
+        voltage = fundamental(time, table[:, 4 * index + 1], start, stop)
+        current = fundamental(time, table[:, 4 * index + 3], start, stop)
+        admittance = current / voltage
+        result[node] = admittance.imag / (2 * numpy.pi * FREQUENCY) * 1e15
+    return result
+
+
+def one_run(args, corner, vpp, state):
+    folder = args.runs / f"{corner}_{vpp}_{state}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder.parent / "cin.sp"
+    result = subprocess.run([sys.executable, str(NGRUN), "--corner", corner,
+                             "--param", f"amp={vpp / 4}", "--param", f"pdlevel={1 if state == 'off' else 0}",
+                             "--cells", "bias,quad_detector,comparator", str(deck), str(folder / "run")],
+                            capture_output=True, text=True)
+    if result.returncode:
+        return (corner, vpp, state), None
+    return (corner, vpp, state), capacitances(folder / "run")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--runs", default=str(ROOT / "build/design/detector_cin"))
+    args = parser.parse_args()
+    args.runs = pathlib.Path(args.runs)
+    args.runs.mkdir(parents=True, exist_ok=True)
+    (args.runs / "cin.sp").write_text(DECK)
+
+    cases = list(itertools.product(args.corners.split(","), (0.6, 1.2), ("on", "off")))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(pool.map(lambda case: one_run(args, *case), cases))
+
+    failed = [case for case, value in results.items() if value is None]
+    print(f"{'corner':<10} {'Vpp':>4} {'node':<4} {'on fF':>7} {'off fF':>7} {'change fF':>9}")
+    worst = 0.0
+    worst_differential = 0.0
+    for corner, vpp in itertools.product(args.corners.split(","), (0.6, 1.2)):
+        on, off = results[(corner, vpp, "on")], results[(corner, vpp, "off")]
+        if on is None or off is None:
+            print(f"{corner:<10} {vpp:>4} failed")
+            continue
+        for node in NODES:
+            change = off[node] - on[node]
+            worst = max(worst, abs(change))
+            print(f"{corner:<10} {vpp:>4} {node:<4} {on[node]:>7.2f} {off[node]:>7.2f} {change:>9.3f}")
+        # a tank sees its two nodes in series, so the differential change is half the mean
+        # change per node, and what moves the quadrature is the difference between the tanks
+        tank_i = ((off["ip"] - on["ip"]) + (off["in"] - on["in"])) / 4
+        tank_q = ((off["qp"] - on["qp"]) + (off["qn"] - on["qn"])) / 4
+        worst_differential = max(worst_differential, abs(tank_i), abs(tank_q))
+        print(f"{corner:<10} {vpp:>4} differential change: tank I {tank_i:.3f} fF, tank Q {tank_q:.3f} fF, "
+              f"I minus Q {tank_i - tank_q:.3f} fF")
+    print(f"worst_change_per_node_ff = {worst:.3f}")
+    print(f"worst_differential_change_ff = {worst_differential:.3f}")
+    print(f"failed = {len(failed)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
