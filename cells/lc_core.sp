@@ -20,8 +20,8 @@ XRb1 bp vbase vss rppd w=0.5u l=3.8u b=0
 XRb2 bn vbase vss rppd w=0.5u l=3.8u b=0
 
 * fixed tank capacitance, drawn in both orientations so the bottom plates load both sides alike
-XCt1 p n cap_cmim w=13.4u l=13.4u
-XCt2 n p cap_cmim w=13.4u l=13.4u
+XCt1 p n cap_cmim w=13.4u l=11.5u
+XCt2 n p cap_cmim w=13.4u l=11.5u
 
 * tail, 2.2 mA from a 1:44 mirror of the bias
 * 160 um at 0.3 um gives a knee near 0.12 V, under the 0.13 V headroom budget

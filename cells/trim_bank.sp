@@ -8,9 +8,9 @@
 * every group exactly a multiple of one sub-unit. Copies made with m share one mismatch draw, so
 * the bank's step errors read pessimistic in mismatch runs.
 .subckt trim_unit p n ctrl park vdd vss mult=1 wdrv=0.3u
-* 1.2 um square, near the smallest cap_cmim, so one sub-unit is the half step
-XCp p a cap_cmim w=1.2u l=1.2u m={mult}
-XCn n b cap_cmim w=1.2u l=1.2u m={mult}
+* 1.3 um square, near the smallest cap_cmim, so one sub-unit is the half step
+XCp p a cap_cmim w=1.3u l=1.3u m={mult}
+XCn n b cap_cmim w=1.3u l=1.3u m={mult}
 * 0.5 um switch, about 1.3 kohm on against 14 kohm of reactance
 XMa a g vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u m={mult}
 XMb b g vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u m={mult}

@@ -1,6 +1,7 @@
 # qcore layout: the GDS from its klayout.db script, and a picture of it
 
 KLAYOUT ?= klayout
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 
 .PHONY: layout layout-png
@@ -8,8 +9,11 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 build: layout
 
 # always redrawn, so an edited script or a changed cell size never leaves a stale GDS
+# Python rather than klayout -r, because klayout ends a script that stops with an error
+# with exit status 0. The old GDS goes first, so a failed draw leaves none behind.
 layout:
-	$(KLAYOUT) -zz -r layout/qcore.py
+	rm -f build/layout/qcore.gds
+	$(LAYOUT_PYTHON) layout/qcore.py
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/picture.py

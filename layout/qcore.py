@@ -7,7 +7,7 @@ import klayout.db as db
 # sizes, as in cells/lc_core.sp, cells/coupling_gm.sp and cells/trim_bank.sp
 NPN_NX = 4
 CORE_CC = 7.3
-CORE_CT = 13.4
+CORE_CT = (13.4, 11.5)
 CORE_RB = (0.5, 3.8)
 CORE_TAIL = (160.0, 0.3, 32)
 CORE_SWITCH = (120.0, 0.13, 24)
@@ -20,7 +20,7 @@ CPL_LEAD = 7.0
 CPL_TAIL = (50.0, 0.3, 10)
 CPL_SWITCH = (36.0, 0.13, 8)
 CPL_DRIVER = ((1.0, 1), (2.0, 1), (2.0, 1), (4.0, 2))
-UNIT_CAP = 1.2
+UNIT_CAP = 1.3
 UNIT_SWITCH = (0.5, 0.13)
 UNIT_PULLUP = (0.15, 1.0)
 PARK_R = {"vdd": (0.5, 24.0), "vss": (0.5, 56.0)}
@@ -204,11 +204,11 @@ def mos(cell, kind, w, l, ng, x, y, drain_low=False):
             "top": top_y, "bottom": poly_bottom - 0.36}
 
 
-def cap(cell, x, y, size, count=1):
+def cap(cell, x, y, size, count=1, height=None):
     """A cap_cmim with its lower left MIM corner at (x, y). The top plate is brought out on
     TopMetal1 below the cap, and both plates are returned as points on M3 below the cap."""
     x, y = snap(x), snap(y)
-    place(cell, pcell("cmim", w=f"{size}u", l=f"{size}u"), x, y)
+    place(cell, pcell("cmim", w=f"{size}u", l=f"{height or size}u"), x, y)
     centre = snap(x + size / 2)
     strip = max(1.64, min(size - 0.06, 0.9 * count + 1.0))
     rect(cell, "TM1", centre - strip / 2, y + 0.5, centre + strip / 2, y - 2.6)
@@ -685,11 +685,12 @@ def cap_row(cell, xc, y, caps, gap=1.6):
     for side in (-1, 1):
         edge = xc + side * 1.0
         for name, size, plus, minus in caps:
+            size, height = size if isinstance(size, tuple) else (size, None)
             if side == 1:
                 plus, minus = swap(plus), swap(minus)
             x = edge - size - 0.6 if side < 0 else edge + 0.6
             tank = plus in TANK or minus in TANK
-            pins = cap(cell, x, y, size, 3 if tank else 1)
+            pins = cap(cell, x, y, size, 3 if tank else 1, height)
             placed.append((pins, plus, minus, tank))
             edge = x - 0.6 - gap if side < 0 else x + size + 0.6 + gap
     return placed
