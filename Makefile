@@ -7,8 +7,8 @@ JOBS ?= 2
 RUNS := build/design
 
 include rtl/logic.mk
--include layout/layout.mk
--include design/detector.mk
+include layout/layout.mk
+include design/detector.mk
 
 .PHONY: all deps build test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
         detector-bench seeds wrong-rotation clean

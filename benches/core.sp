@@ -2,7 +2,8 @@ core: berquadcal started from rest at midscale with the detector powered down
 .include $ROOT/benches/harness.inc
 .include $ROOT/cells/qcore.sp
 .include $ROOT/cells/berquadcal.sp
-.option method=gear reltol=1e-4
+* integration as in the cal bench, where its accuracy is shown
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
 .param ten=1n force=0
 
 Vdd vdd 0 {vdd}
@@ -39,54 +40,47 @@ BforceQ qp qn i = {force}*1m*sin(2*pi*5e9*time + pi/2)*(time > {ten+0.2n})*(time
 noise v(ip,in) IkickI lin 1 5e9 5e9
 setplot noise1
 let density = inoise_spectrum
-let sigma = density*sqrt(0.5/10p)
+let sigma = density*sqrt(0.5/100p)/0.6366
 let density_pa = density*1e12
 echo "kick_density_pa = $&density_pa"
-alter @IkickI[trrandom] = [ 2 10p 0 $&sigma 0 ]
-alter @IkickQ[trrandom] = [ 2 10p 0 $&sigma 0 ]
+alter @IkickI[trrandom] = [ 2 100p 0 $&sigma 0 ]
+alter @IkickQ[trrandom] = [ 2 100p 0 $&sigma 0 ]
 setplot const
 
 save v(ip) v(in) v(qp) v(qn)
-save v(xdut.xqcore.xcorei.e) v(xdut.xqcore.xcorei.s) v(xdut.xqcore.xcoreq.e) v(xdut.xqcore.xcoreq.s)
-save v(xdut.xqcore.xcplqi.e1) v(xdut.xqcore.xcplqi.e2) v(xdut.xqcore.xcplqi.s1) v(xdut.xqcore.xcplqi.s2)
-save v(xdut.xqcore.xcpliq.e1) v(xdut.xqcore.xcpliq.e2) v(xdut.xqcore.xcpliq.s1) v(xdut.xqcore.xcpliq.s2)
-save @n.xdut.xqcore.xcorei.xmtail.nsg13_lv_nmos[ids] @n.xdut.xqcore.xcoreq.xmtail.nsg13_lv_nmos[ids]
-save @n.xdut.xqcore.xcplqi.xmt1.nsg13_lv_nmos[ids] @n.xdut.xqcore.xcpliq.xmt1.nsg13_lv_nmos[ids]
-save @n.xdut.xqcore.xcorei.xmtail.nsg13_lv_nmos[vdss] @n.xdut.xqcore.xcplqi.xmt1.nsg13_lv_nmos[vdss]
-save v(xdut.xqcore.xcorei.bp) v(xdut.xqcore.xcorei.bn) v(xdut.xqcore.xcoreq.bp) v(xdut.xqcore.xcoreq.bn)
+* Inner nets by their flat names in qcore's extraction, which has no device of the schematic's
+* names, so the tails are read by their voltages.
+save v(xdut.xqcore.xcorei_e) v(xdut.xqcore.xcorei_s) v(xdut.xqcore.xcoreq_e) v(xdut.xqcore.xcoreq_s)
+save v(xdut.xqcore.xcplqi_e1) v(xdut.xqcore.xcplqi_e2) v(xdut.xqcore.xcplqi_s1) v(xdut.xqcore.xcplqi_s2)
+save v(xdut.xqcore.xcpliq_e1) v(xdut.xqcore.xcpliq_e2) v(xdut.xqcore.xcpliq_s1) v(xdut.xqcore.xcpliq_s2)
+save v(xdut.xqcore.xcorei_bp) v(xdut.xqcore.xcorei_bn) v(xdut.xqcore.xcoreq_bp) v(xdut.xqcore.xcoreq_bn)
 save v(xdut.vbase) v(vdd)
-save v(xdut.xqcore.xbanki.xd3.a) v(xdut.xqcore.xbanki.xd3.b) v(xdut.xqcore.xbankq.xd4.a) v(xdut.xqcore.xbankq.xd4.b)
-tran 2p 30n 0 2p
+save v(xdut.xqcore.xbanki_xd3_a) v(xdut.xqcore.xbanki_xd3_b) v(xdut.xqcore.xbankq_xd4_a) v(xdut.xqcore.xbankq_xd4_b)
+tran 5p 30n 0 5p
 
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt v(ip) v(in) v(qp) v(qn)
-let tail_i = @n.xdut.xqcore.xcorei.xmtail.nsg13_lv_nmos[ids]
-let tail_q = @n.xdut.xqcore.xcoreq.xmtail.nsg13_lv_nmos[ids]
-let cpl_qi = @n.xdut.xqcore.xcplqi.xmt1.nsg13_lv_nmos[ids]
-let cpl_iq = @n.xdut.xqcore.xcpliq.xmt1.nsg13_lv_nmos[ids]
-let vds_core = v(xdut.xqcore.xcorei.e) - v(xdut.xqcore.xcorei.s)
-let vds_coreq = v(xdut.xqcore.xcoreq.e) - v(xdut.xqcore.xcoreq.s)
-let vds_cpl = v(xdut.xqcore.xcplqi.e1) - v(xdut.xqcore.xcplqi.s1)
-let vdss_core = @n.xdut.xqcore.xcorei.xmtail.nsg13_lv_nmos[vdss]
-let vdss_cpl = @n.xdut.xqcore.xcplqi.xmt1.nsg13_lv_nmos[vdss]
-let switch_core = v(xdut.xqcore.xcorei.s)
-let emitter_cpl1 = v(xdut.xqcore.xcplqi.e1)
-let emitter_cpl2 = v(xdut.xqcore.xcplqi.e2)
-let emitter_cpl3 = v(xdut.xqcore.xcpliq.e1)
-let emitter_cpl4 = v(xdut.xqcore.xcpliq.e2)
-wrdata tails.txt tail_i tail_q cpl_qi cpl_iq vds_core vds_coreq vds_cpl vdss_core vdss_cpl switch_core emitter_cpl1 emitter_cpl2 emitter_cpl3 emitter_cpl4
+let vds_core = v(xdut.xqcore.xcorei_e) - v(xdut.xqcore.xcorei_s)
+let vds_coreq = v(xdut.xqcore.xcoreq_e) - v(xdut.xqcore.xcoreq_s)
+let vds_cpl = v(xdut.xqcore.xcplqi_e1) - v(xdut.xqcore.xcplqi_s1)
+let switch_core = v(xdut.xqcore.xcorei_s)
+let emitter_cpl1 = v(xdut.xqcore.xcplqi_e1)
+let emitter_cpl2 = v(xdut.xqcore.xcplqi_e2)
+let emitter_cpl3 = v(xdut.xqcore.xcpliq_e1)
+let emitter_cpl4 = v(xdut.xqcore.xcpliq_e2)
+wrdata tails.txt vds_core vds_coreq vds_cpl switch_core emitter_cpl1 emitter_cpl2 emitter_cpl3 emitter_cpl4
 
 * core base-collector junctions, vbase below vdd, off trim sub-units of both banks
-let vbc_i1 = v(xdut.xqcore.xcorei.bp) - v(ip)
-let vbc_i2 = v(xdut.xqcore.xcorei.bn) - v(in)
-let vbc_q1 = v(xdut.xqcore.xcoreq.bp) - v(qp)
-let vbc_q2 = v(xdut.xqcore.xcoreq.bn) - v(qn)
+let vbc_i1 = v(xdut.xqcore.xcorei_bp) - v(ip)
+let vbc_i2 = v(xdut.xqcore.xcorei_bn) - v(in)
+let vbc_q1 = v(xdut.xqcore.xcoreq_bp) - v(qp)
+let vbc_q2 = v(xdut.xqcore.xcoreq_bn) - v(qn)
 let vbase_drop = v(vdd) - v(xdut.vbase)
-let trim_i_a = v(xdut.xqcore.xbanki.xd3.a)
-let trim_i_b = v(xdut.xqcore.xbanki.xd3.b)
-let trim_q_a = v(xdut.xqcore.xbankq.xd4.a)
-let trim_q_b = v(xdut.xqcore.xbankq.xd4.b)
+let trim_i_a = v(xdut.xqcore.xbanki_xd3_a)
+let trim_i_b = v(xdut.xqcore.xbanki_xd3_b)
+let trim_q_a = v(xdut.xqcore.xbankq_xd4_a)
+let trim_q_b = v(xdut.xqcore.xbankq_xd4_b)
 wrdata junctions.txt vbc_i1 vbc_i2 vbc_q1 vbc_q2 vbase_drop trim_i_a trim_i_b trim_q_a trim_q_b
 let ten_ns = 1
 echo "enable_at_ns = $&ten_ns"

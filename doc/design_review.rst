@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported only faults with a
 failing case. A second reading of the plan and the specification added three more cases (rows
-12 to 14). The table keeps each finding, the fix that the design carries, and the run that
+12 to 14). A review of the first cut, with its netlists read, its benches rerun and its
+crossings simulated, added rows 15 to 25. The table keeps each finding, the fix that the design carries, and the run that
 covers it. "Not built yet" means that the part which would cover it is on the pending list.
 
 .. list-table::
@@ -106,3 +107,58 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
      - The core bench runs the whole analog top level with the detector and comparator
        powered down.
      - frequency row
+   * - 15
+     - A calibration run took 460 CPU-seconds at slow_cold and 31 CPU-minutes beside seven others on a slower machine, over the bench's time-out, so CI failed there.
+     - serious
+     - The kick holds each draw for 100 ps (each draw was a breakpoint that restarted the step every 10 ps), trapezoidal steps of at most 5 ps, the record ends once the held state is read, and the drawn array's parallel sub-units are merged back into devices with m in the netlist that the benches run.
+     - CPU ratios in the README; ``cal`` bench ``minutes``
+   * - 16
+     - Detector power-down shares charge with the reference node that sets every tail, so the swing falls by 10 to 20% after cal_done and is still recovering when the figures are read.
+     - serious
+     - The bias sources 50 uA into the detector's own diode, and the detector parks its nodes from its own references. The cal post script fails a run whose held state still moves.
+     - rows ``swing_powerdown`` (listed as unmet, see the pending list) and the ``held_*_drift`` checks of every cal run
+   * - 17
+     - The cal bench starts from the logic's pre-reset state (pd and the code at 0 V), so the bias settles for 40 ns after enable.
+     - serious
+     - pd and code bit 4 leave the co-simulated image inverted and pass through XSPICE inverters, which drive 1 at the operating point, so the run starts in the reset state. Enable follows reset at once.
+     - row ``cal_startup`` at every corner
+   * - 18
+     - cal_post never checks the state that defines the headline, so a logic that left the detector on or kept toggling a code bit would pass.
+     - serious
+     - The post script fails a run unless pd is high, hs is low and no code line crosses vdd/2 from 0.5 ns after cal_done to the end.
+     - ``tests/test_cal_post.py`` on synthetic records both ways; every cal run
+   * - 19
+     - vbase sits one resistor drop under vdd, so the core base-collector junctions reach about 0.6 V forward at fast_hot.
+     - serious
+     - vbase is a diode npn13G2 on a replica tail with its margin resistor, and the core tail is about 1.9 mA.
+     - row ``vbc_forward`` at every corner
+   * - 20
+     - Offsets after the detector's switches are missing from the error budget.
+     - serious
+     - Loads, cross-coupled pair and comparator were resized, and ``make offsets`` runs the detector with the comparator at 30 seeds. It still reads about four times the budget.
+     - ``make offsets``; listed as unmet (``detector_offset``)
+   * - 21
+     - The forced wrong rotation gives way at 19 and 17 ns at the hot crossings, after the 16 ns window.
+     - serious
+     - The new vbase moves the core's operating point, and the forced start now gives way at 7 to 12 ns.
+     - rows ``wrong_rotation`` and ``wrong_rotation_hot``
+   * - 22
+     - The detector gain at ss, 1.14 V, 105 C is 0.59 V/rad.
+     - serious
+     - Larger taps and switches, longer sinks and a degenerated cross-coupled load raise it to 1.15 V/rad there. The fast hot crossings still give 0.88 to 0.90 V/rad.
+     - row ``detector_gain_hot``; listed as unmet at the crossings (``detector_gain_crossings``)
+   * - 23
+     - Off trim units swing their switch nodes up to 1.47 V at fast_hot.
+     - moderate
+     - Off nodes are parked at 0.7 vdd through pmos that stay on at ss and -20 C, and settle within about 5 ns of switch-off.
+     - ``trim_node_max_v`` and ``trim_node_min_v`` printed by the core bench at every corner
+   * - 24
+     - The detector's input capacitance was shown only at small signal.
+     - moderate
+     - ``make detector-cin`` measures the fundamental of each input current at 0.6 and 1.2 Vpp, on and off. It changes by up to 4 fF per node at fast_hot, with I and Q within 0.21 fF of each other.
+     - ``make detector-cin``; listed as unmet (``detector_input_cap``)
+   * - 25
+     - The core bench drives d3 to d0 and hs from ideal sources.
+     - moderate
+     - Every code line and hs is fed through 50 ohm, as d4 is.
+     - core bench

@@ -23,16 +23,6 @@ def logged(run_dir, name):
     return float(found[-1])
 
 
-def first_reach(t, value, t_start, fraction=0.9, final_window=5e-9):
-    """Time after t_start at which value first holds fraction of its final mean."""
-    final = waveform.time_average(t, value, t[-1] - final_window, t[-1])
-    after = t >= t_start
-    reached = np.nonzero(after & (value >= fraction * final))[0]
-    if final <= 0 or reached.size == 0:
-        raise waveform.WaveformError("tail current never reaches 90% of its final value")
-    return t[reached[0]]
-
-
 def rotation_time(t, i, q, t_start):
     """End of the last 1 ns window after t_start in which I does not lead Q by 45 to 135 degrees."""
     width = ROTATION_WINDOW_NS * 1e-9
@@ -76,20 +66,13 @@ def main():
     print(f"lead_deg = {phase['lead_deg']:.3f}")
     print(f"rotation_ns = {(rotation_time(t, i, q, t_enable) - t_enable) * 1e9:.2f}")
 
-    # tails from rest
-    tt = tails["time"]
-    for name in ("tail_i", "tail_q", "cpl_qi", "cpl_iq"):
-        reach = first_reach(tt, tails[name], t_enable)
-        print(f"{name}_settle_ns = {(reach - t_enable) * 1e9:.3f}")
-
     # headroom over the steady window
+    tt = tails["time"]
     steady = tt >= tt[-1] - STEADY_NS * 1e-9
     tail_vds = min(np.min(tails["vds_core"][steady]), np.min(tails["vds_coreq"][steady]))
-    cpl_vds = np.min(tails["vds_cpl"][steady])
     emitters = min(np.min(tails[f"emitter_cpl{k}"][steady]) for k in range(1, 5))
     print(f"tail_vds_min_v = {tail_vds:.4f}")
-    print(f"tail_margin_mv = {(tail_vds - np.max(tails['vdss_core'][steady])) * 1e3:.1f}")
-    print(f"cpl_margin_mv = {(cpl_vds - np.max(tails['vdss_cpl'][steady])) * 1e3:.1f}")
+    print(f"cpl_vds_min_v = {np.min(tails['vds_cpl'][steady]):.4f}")
     print(f"switch_drop_max_mv = {np.max(tails['switch_core'][steady]) * 1e3:.2f}")
     print(f"cpl_emitter_min_v = {emitters:.4f}")
 

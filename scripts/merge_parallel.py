@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Merge parallel devices and parallel wiring capacitors of an extracted netlist."""
+import argparse
+import pathlib
+import re
+import sys
+
+# Devices of the kit that take m, with the number of their terminals
+DEVICES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "npn13G2": 4, "npn13g2": 4, "rppd": 3}
+
+
+class NetlistError(ValueError):
+    """An extracted netlist that cannot be merged."""
+
+
+def _value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise NetlistError(f"unreadable capacitance {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def merge(lines, heating=()):
+    """Return the lines with identical devices on identical nets written once with m, and the
+    wiring capacitors between the same two nets summed. heating lists (name prefix, kelvin) for
+    npn13G2 devices that take a fixed temperature rise in place of the self-heating node."""
+    out, devices, caps = [], {}, {}
+    order = []
+    for line in lines:
+        fields = line.split()
+        if not fields or line.startswith(("*", ".")):
+            out.append(("line", line))
+            continue
+        name = fields[0]
+        if name[0] in "Xx":
+            model = next((field for field in fields[1:] if field in DEVICES), None)
+            if model is None:
+                raise NetlistError(f"unknown device in: {line}")
+            at = fields.index(model)
+            if at - 1 != DEVICES[model]:
+                raise NetlistError(f"{name}: {at - 1} terminals for {model}")
+            params = [field for field in fields[at + 1:]]
+            if model.lower() == "npn13g2":
+                rise = next((kelvin for prefix, kelvin in heating if name.lower().startswith(prefix)), None)
+                if rise is not None:
+                    params += ["selft=0", f"dtemp={rise}"]
+            if any(field.startswith("m=") for field in params):
+                raise NetlistError(f"{name} already carries m")
+            key = (model, tuple(fields[1:at]), tuple(params))
+            if key not in devices:
+                devices[key] = [name, 0]
+                out.append(("device", key))
+            devices[key][1] += 1
+        elif name[0] in "Cc":
+            if len(fields) != 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            key = tuple(sorted(fields[1:3]))
+            if key not in caps:
+                caps[key] = [name, 0.0]
+                out.append(("cap", key))
+            caps[key][1] += _value(fields[3])
+        else:
+            out.append(("line", line))
+    text = []
+    for kind, item in out:
+        if kind == "line":
+            text.append(item)
+        elif kind == "device":
+            model, nets, params = item
+            name, count = devices[item]
+            multiplier = [f"m={count}"] if count > 1 else []
+            text.append(" ".join([name, *nets, model, *params, *multiplier]))
+        else:
+            name, value = caps[item]
+            text.append(f"{name} {item[0]} {item[1]} {value:.6g}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("--dtemp", action="append", default=[], metavar="PREFIX=KELVIN",
+                        help="fixed temperature rise for the npn13G2 devices whose names start so")
+    args = parser.parse_args()
+    try:
+        heating = []
+        for item in args.dtemp:
+            prefix, _, kelvin = item.partition("=")
+            heating.append((prefix.lower(), float(kelvin)))
+        lines = pathlib.Path(args.source).read_text().splitlines()
+        merged = merge(lines, heating)
+    except (OSError, ValueError) as error:
+        print(f"merge_parallel: {error}", file=sys.stderr)
+        return 1
+    header = f"* {pathlib.Path(args.source).name} with parallel devices merged, written by scripts/merge_parallel.py"
+    pathlib.Path(args.target).write_text("\n".join([header, *merged]) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
