@@ -152,5 +152,72 @@ until the record ended. Saving every node showed the cause in the trim bank. The
 groups switched off during the search (16 sub-units of d3, switched off 60 ns before) were
 still climbing from 0 V towards their park level 85 ns later, because the pmos that parks
 them from vdd/2 is barely on at ss and -20 C. Their junction capacitance moved the tank with
-them. The cal post script now fails a run whose held state moves between the two halves of
-its window.
+them. The park pmos now sits on 0.7 vdd, which gives it 0.8 V of drive at ss and -20 C, and is
+1 um long. An off node settles within about 5 ns at every corner (a trim bank alone, driven at
++/-0.25 V, d0 switched off) and an all-off bank keeps a Q near 4, as the first cut's pull-ups
+from vdd did. Its longer channel raised the off capacitance, so the unit cap grew from 1.2 to
+1.3 um to keep the reach. The cal post script also fails a run whose held state moves between
+the two halves of its window.
+
+Calibration still too dear with the drawn core
+----------------------------------------------
+Magic's extraction of qcore draws every trim sub-unit as its own devices, 780 MOS against the
+schematic's 250, and a calibration run with it took 667 CPU-seconds at slow_cold, 145% of the
+first cut's. The benches now run that netlist with identical devices on identical nets merged
+into one with m (``make extract``). The figures moved by under 0.002 degrees and 0.002%, and the
+run takes 198 CPU-seconds, 43% of the first cut's, still over the 35% budget.
+
+qcore drew tank caps that did not fit
+-------------------------------------
+The extracted core added 70 to 90 fF per tank and lowered the frequency by 5.6%. Shrinking the
+square tank caps from 13.4 to 12.4 um made tank stubs meet other routes, so the caps keep their
+13.4 um width and are 11.5 um tall.
+
+Layout: top plates, vias and taps
+---------------------------------
+TopMetal1 must be 1.64 um wide, wider than a 1.2 um cap's top plate, so every small cap sits under
+a 1.64 um stripe. The PCells' via pads failed the minimum-area rules until they were 0.38 um or
+elongated, and shapes off the 5 nm grid failed until every point snapped to 10 nm. A 4.8 um
+single-finger pmos drew contact bars that fail DRC, so it has two fingers. An ntap1 over a
+driver pmos made a pnpMPA that shorted vdd to vss, and a resistor fed only through a ptap failed
+LVS until a metal route reached it.
+
+Layout: bank straps coupled the banks
+-------------------------------------
+The first straps of the switched nodes, on Metal3 and then Metal4, coupled the two banks' nodes
+and cut the reach to 1.64% at tt. The straps moved to Metal5 in the gaps between rows, one bank
+per gap, and the reach came back to 2.97%. The first order of the tank tracks left tank I about
+5 fF heavier than tank Q, so the tracks now alternate ip, qp, in, qn.
+
+Layout: tanks coupled to each other
+-----------------------------------
+In the extracted core I and Q swung 1.06 and 0.88 Vpp. Pruning capacitors from the netlist
+showed the cause: about 43 fF between ip and qp (and in and qn) from the bank's TopMetal1
+stripes side by side. Reordering the columns to I I Q Q | Q Q I I cut it to 29 fF. Regrouping
+the columns would remove it and is not done.
+
+Detector bias line left open
+----------------------------
+When the detector got its own reference diode, the diode was left unconnected to the idet port,
+and the design bench read 0.01 mA. It is now fed through a 4.5 kohm ladder.
+
+Common-mode loop unstable
+-------------------------
+With the loads split into a fixed part and a controlled part, the common-mode loop first had
+-15 degrees of phase margin, since the loads had too much common-mode gain and the output pole
+sat near 30 MHz. A zero resistor in series with the loop capacitor gives 66 to 75 degrees.
+
+Comparator kickback and a latched detector
+------------------------------------------
+A larger comparator input pair kicked the detector output by 40 to 100 mV, so the pair went back
+to 5 um2. A stronger cross-coupled load latched the detector at cold, since its cancellation
+grows as the temperature falls (the hot gain is about 0.45 of the cold). The pair is now
+degenerated and limited in strength, which is why the gain at the fast hot crossings stays
+under 1 V/rad.
+
+vbase replica clamped at cold
+-----------------------------
+The first replica feed for vbase, a 220 um pmos, ran out of headroom at slow_cold and left
+vbase 76 mV under vdd with 24 mV of tail margin. A 560 um feed and a 64 um replica fixed it.
+At fast_hot the base-collector peaks still passed 0.4 V with vbase at 1.03 V because the swing
+was 1.48 Vpp, so the core tail came down to about 1.9 mA.

@@ -7,18 +7,18 @@ loop trims the capacitance of tank I until a quadrature detector reads zero, the
 detector and comparator down and holds the code. The headline figure is the quadrature error
 that is left once the detector is off.
 
-This first cut is a complete transistor-level circuit that calibrates in ngspice, with the
-logic co-simulated. Nothing is drawn yet, so every figure below comes from the schematic with
-estimated wire loads.
+The core (both LC cores, both coupling pairs and both trim banks) is drawn in KLayout and
+signed off on its own, and the whole-circuit benches simulate its extraction. The bias,
+detector, comparator and inductors are still schematics with their devices' junction areas.
 
 ## Block diagram
 
 ```
  iref ──► bias (always on) ─┬─ vtail_core ───────────┐
                             ├─ vtail_cpl ──────────┐ │
-                            ├─ vbase (about 60 mV below vdd)
-                            └─ vdet ────────┐      │ │
-  en ─────────────────────────────────────┐ │  ┌───▼─▼──────── qcore ─────────────────────┐
+                            ├─ vbase (diode npn13G2 on a replica tail)
+                            └─ idet (50 uA) ┐      │ │
+  en ─────────────────────────────────────┐ │  ┌───▼─▼──────── qcore (drawn) ─────────────┐
                                           └─┼─►│ tail switches                             │
  L_I (1.5 nH, Q 10) ═══ ip/in ◄─────────────┼──┤ lc_core I ◄── coupling_gm Q→I (crossed)   │
  L_Q (1.5 nH, Q 10) ═══ qp/qn ◄─────────────┼──┤ lc_core Q ◄── coupling_gm I→Q (straight)  │
@@ -32,13 +32,13 @@ estimated wire loads.
 | Block | File | Contents |
 |---|---|---|
 | tank_inductor | `cells/tank_inductor.sp` | lumped center-tapped 1.5 nH, Q of 10 at 5 GHz (the PDK has no inductor model) |
-| lc_core | `cells/lc_core.sp` | npn13G2 pair (Nx = 4), capacitive base feedback, rppd base bias, fixed cap_cmim, 2.2 mA sg13_lv tail with a source-side enable switch |
+| lc_core | `cells/lc_core.sp` | npn13G2 pair (Nx = 4), capacitive base feedback, rppd base bias, fixed cap_cmim, sg13_lv tail with a source-side enable switch |
 | coupling_gm | `cells/coupling_gm.sp` | npn13G2 pair from a cap_cmim tap, 900 ohm with 150 fF between the emitters (48 degree lead), split 0.65 mA tails |
-| trim_bank | `cells/trim_bank.sp` | offset-binary bank of identical switched cap_cmim sub-units, a fixed and a switched half step |
-| bias | `cells/bias.sp` | always-on degenerated mirror from iref, tail lines, vbase and vdet |
-| quad_detector | `cells/quad_detector.sp` | two folded sg13_lv Gilbert cells with swapped ports, RC filter, power-down with constant input capacitance |
+| trim_bank | `cells/trim_bank.sp` | offset-binary bank of identical switched cap_cmim sub-units, off nodes parked at 0.7 vdd, a fixed and a switched half step |
+| bias | `cells/bias.sp` | always-on degenerated mirror from iref, tail lines, vbase from a diode npn13G2 on a replica tail, and a 50 uA current for the detector |
+| quad_detector | `cells/quad_detector.sp` | two folded sg13_lv Gilbert cells with swapped ports, its own reference diode, common-mode feedback, RC filter, power-down that keeps the input channels |
 | comparator | `cells/comparator.sp` | StrongARM with SR latch, fires on the falling clock edge, power-down |
-| qcore | `cells/qcore.sp` | both cores, both coupling pairs, both banks |
+| qcore | `cells/qcore.sp`, `layout/qcore.py` | both cores, both coupling pairs, both banks, drawn common-centroid |
 | berquadcal | `cells/berquadcal.sp` | top level with inductors, bias, detector and comparator |
 | sar_cal | `rtl/sar_cal.sv` | enable synchroniser, midscale settle, five two-cycle bit trials, power-down and hold |
 
@@ -57,69 +57,175 @@ estimated wire loads.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and the PDK's devices,
-from the whole sign-off run `signoff run signoff/berquadcal.toml` of this first cut (SIGNOFF
-OPEN). The worst value over the corners tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff,
-1.26 V, 105 C) and over three fixed-seed mismatch samples is given where the row asks for them.
-Nothing is extracted from a layout yet, and nothing comes from the model.
+Every figure below comes from one run of `signoff run signoff/berquadcal.toml` on commit
+cf0509d (8 cores, 9 minutes 16 seconds), with qcore simulated from its extracted layout (Magic's
+C-only extraction, parallel sub-units merged) and the bias, detector, comparator and inductors
+as schematics. The corners are tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V,
+105 C), with three fixed-seed mismatch samples where the row asks for them. The verdict of that
+run was SIGNOFF FAIL, because quad_error_neg and swing_powerdown were not yet in
+`signoff/pending`. They are listed there now, so the same figures give SIGNOFF OPEN. Nothing
+comes from the model yet.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
-| Frequency | 4.5 to 5.5 GHz | 4.736 to 5.214 GHz | slow_cold, fast_hot | met on the schematic |
-| Start-up to 90% of amplitude | at most 10 ns | 5.59 ns | slow_cold | met |
-| Swing of the weaker phase | at least 0.6 Vpp | 0.98 Vpp | slow_cold | met on the schematic |
-| Quadrature error after calibration, +2% on I, typical | at most 3.0 deg | 0.003 deg | tt | met |
-| The same at every corner | at most 3.0 deg | 0.76 deg | slow_cold | met |
-| The same with mismatch | at most 3.0 deg | 1.67 deg | slow_cold, sample 3 | met |
-| Quadrature error after calibration, -2% on I, with mismatch | at most 3.0 deg | 1.60 deg | tt, sample 3 | met |
-| Untrimmed error at midscale, +2% on I | printed | 9.0 to 12.9 deg | | stretch |
-| cal_done after enable | at most 150 ns | 117.2 ns | every run | met |
-| Supply power after calibration | at most 12 mW | 8.29 mW | tt, sample 2 | met |
-| Amplitude imbalance after calibration | at most 2% | 6.8% | slow_cold, sample 3 | stretch, missed |
-| Wrong rotation given way (own row) | at most 16 ns | 15 ns | slow_cold | met |
+| Frequency | 4.5 to 5.5 GHz | 4.777 to 5.204 GHz | slow_cold, fast_hot | met, extracted core |
+| Start-up to 90% of amplitude (core bench) | at most 10 ns | 6.39 ns | slow_cold | met |
+| Swing of the weaker phase | at least 0.6 Vpp | 0.814 Vpp | slow_cold | met, extracted core |
+| Detector gain at 0.6 Vpp | at least 1 V/rad | 1.024 V/rad | fast_hot | met |
+| Detector common-mode phase margin | at least 45 deg | 65.8 deg | tt | met |
+| Quadrature error after calibration, +2% on I, typical | at most 3.0 deg | 0.773 deg | tt | met |
+| The same at every corner | at most 3.0 deg | 1.063 deg | slow_cold | met |
+| The same with mismatch | at most 3.0 deg | 2.809 deg | slow_cold, sample 1 | met |
+| Quadrature error after calibration, -2% on I, with mismatch | at most 3.0 deg | 3.02 deg | tt, sample 2 | missed, pending |
+| Untrimmed error at midscale, +2% on I | printed | 0.81 to 4.36 deg | | stretch |
+| cal_done after enable | at most 150 ns | 112.65 ns | every run | met |
+| Supply power after calibration | at most 12 mW | 8.25 mW | tt, sample 3 | met |
+| Amplitude imbalance after calibration | at most 2% | 28.2% | fast_hot, sample 1 | stretch, missed |
+| Forward Vbc of the core devices (own row) | at most 0.4 V | 0.373 V | tt | met |
+| Start-up in the whole circuit (own row) | at most 10 ns | 5.94 ns | slow_cold | met |
+| Weaker swing across the power-down (own row) | at most 2% | 2.55% | slow_cold | missed, pending |
+| Wrong rotation given way (own row) | at most 16 ns | 7 ns | tt, slow_cold | met |
+| The same at ss, 1.14 V, 105 C (own row) | at most 16 ns | 8 ns | | met |
+| Detector gain at ss, 1.14 V, 105 C (own row) | at least 1 V/rad | 1.152 V/rad | | met |
+| Trim reach, extracted qcore alone | at least 2.5% | 3.01% | fast_hot | met (`signoff/qcore.toml`, SIGNOFF PASS) |
 | Phase noise at 1 MHz | at most -100 dBc/Hz | | | not built yet |
 | Model against transistors | within 25% | | | not built yet |
 | Logic bench, reset test, flow | | | | not built yet |
 
-Without mismatch the calibration ends on code 6 at tt and fast_hot and 7 at slow_cold (24 to
-27 at -2%), and the error before it is 10.1 to 13.2 degrees. After calibration the IP draws
-8.33 mW at tt (6.2 mW at slow_cold, 10.5 mW at fast_hot, where no limit applies). The power
-counts the IP's own supply and its reference current, not the bench's buffer loads or the
-co-simulated logic. It is the time-weighted mean of the supply current. The sign-off run first
-printed a plain mean of the samples, which ngspice packs around edges and which read 0.3 to 1.1%
-low (8.26 mW at worst), and the power figures here were recomputed from that same run's records
-with the corrected scripts/cal_post.py. The design benches and their results are in `doc/design_benches.rst`, the
-design review's findings in `doc/design_review.rst` and the failures met on the way in
-`doc/failures.rst`.
+Without mismatch the calibration ends on code 17 at slow_cold. The extracted core's coupling
+between the tanks shifts the untrimmed lead by about 9 degrees against the +2% test asymmetry,
+so the untrimmed error reads small with +2% on I and large with -2%. The power counts the IP's own
+supply and its reference current, not the bench's buffer loads or the co-simulated logic, as the
+time-weighted mean of the supply current over the held state. Every figure after calibration is
+read in the held state, from 4 ns after cal_done to the end of the record, and the cal post
+script fails a run unless the detector stays down, the half step stays off, no code line moves,
+and the swing, phase and supply current agree in both halves of that window.
+
+## Layout
+
+![qcore layout](doc/qcore_layout.png)
+
+qcore is drawn by `layout/qcore.py` from the kit's PCells (`make layout`, picture by
+`make layout-png`). The npn row holds the eight devices of both cores and both coupling pairs in
+mirrored order about the centre line, the tails and switches are mirrored below them, and the two
+banks share their rows, I and Q holding the same group in every row in I I Q Q | Q Q I I
+columns with the n side mirroring the p side. Dummy caps fill the top and bottom rows of the
+bank. The four tank tracks run on Metal4, 2 um wide and equally long, with equal crossings.
+The centroid is not complete: the two half-step units sit one column apart, the dummies are rows
+only, and the TopMetal2 straps down to the tank tracks differ in length (37 to 53 um).
+
+`signoff run signoff/qcore.toml` gives zero DRC errors, an LVS match and a C-only extraction,
+and its planted fault (a trim sub-unit without its Via1) fails LVS. qcore is 187.3 x 226.3 um,
+42,386 um2 (signoff's `qcore.area_um2`), with 2,443 fF of extracted wiring capacitance. The
+extraction that the whole-circuit benches run is Magic's netlist with the drawn array's parallel
+sub-units merged back into devices with m (`make extract`, `scripts/merge_parallel.py`), which
+keeps every wiring capacitor and moved the cal figures at slow_cold by under 0.002 degrees and
+0.002%.
+
+Two things of the drawn core hurt. The tanks couple to each other through about 29 fF between
+ip and qp (the bank's TopMetal1 stripes side by side), which shifts the untrimmed lead by about
+9 degrees and leaves the swings of I and Q about 20% apart. The trim removes the shift, but it
+uses up about 2% of the bank's reach in one direction.
+
+## Design notes
+
+### Offset budget
+
+The quadrature-error budget of the plan allows 2.55 degrees in all, of which 0.5 degrees for the
+offset after the detector's switches and 0.3 for the linear port and comparator, both at
+3 sigma. `make offsets` runs the detector together with the comparator at 30 fixed seeds each at
+tt and slow_cold and reads the input phase at which the decision flips:
+
+| Corner | Detector mean / sigma / worst (deg) | Comparator mean / sigma / worst (deg) | Total 3 sigma (deg) |
+|---|---|---|---|
+| tt | 0.18 / 1.89 / -3.91 | -0.04 / 0.17 / -0.47 | 5.8 |
+| slow_cold | 1.13 / 1.74 / 3.62 | -0.01 / 0.06 / -0.14 | 5.3 |
+
+By hand, at 1 sigma and tt (64 uA/rad into 23 kohm differential), the terms are the fixed pmos
+loads 0.49 deg, the controlled loads 0.16, the cross-coupled pair 0.2, its tails 0.45, the
+switching pairs (Vos/A) 0.55 and the comparator 0.17, 0.9 degrees in root sum square. That is
+half of what the seeds show, and the rest is not explained yet. The offset is about four times
+its budget and stands in `signoff/pending`.
+
+### Crossings
+
+The shortest bench of each block was run once outside CI at the crossings that the
+specification's ranges allow (`python3 design/ngrun.py --corner NAME ...`, on the schematic).
+The detector bench (`benches/detector.sp`) gave:
+
+| Crossing | Gain (V/rad) | CM phase margin (deg) | Step left 4 ns after it |
+|---|---|---|---|
+| slow_hot_low (ss, 1.14 V, 105 C) | 1.15 | 92.5 | 10% |
+| fast_hot_low (ff, 1.14 V, 105 C) | 0.88 | 74.6 | 5% |
+| slow_bcs_passives (ss, bcs res and cap, 1.14 V, -20 C) | 4.36 | 78.0 | 56% |
+| fast_wcs_passives (ff, wcs res and cap, 1.26 V, 105 C) | 0.90 | 71.1 | 4% |
+| fast_cold_high (ff, 1.26 V, -20 C) | 2.01 | 69.7 | 15% |
+
+The gain misses 1 V/rad at both fast hot crossings, and near latch at the slow cold ones the
+detector settles slowly. Both are listed in `signoff/pending`. The slow hot crossing is the
+project row `detector_gain_hot`. The comparator decided +/-0.5 mV at every crossing. The core
+bench was run at the crossings only with the forced wrong rotation (`--param force=1`, on the
+schematic before the tank and trim sizes were last changed): it gave way at 12 ns at
+slow_hot_low and 10 ns at fast_wcs_passives, against 19 and 17 ns in the first cut, and the
+slow hot case is the project row `wrong_rotation_hot`. The unforced core bench, the trim codes,
+the coupling AC and the tank AC were not run at the crossings, and a DC reading of the new bias
+predicts about 40 mV of tail margin at slow_bcs_passives and a forward Vbc near 0.45 V at
+fast_hot_low. That is listed in `signoff/pending` as `core_crossings`.
 
 ## Use
 
 Two commands run the main job and the tests on a fresh machine:
 
 ```
-make typical     # the calibration at the typical corner with +2% on tank I, printing its figures
-make test        # the measurement and logic tests (pytest)
+make typical     # one calibration at tt with +2% on tank I, printing its figures
+make test        # the measurement, netlist and logic tests (pytest)
 ```
 
+`make typical` draws and extracts qcore first, then runs one calibration at tt with +2% on tank I
+(`--samples 0`, no mismatch). It took 3 minutes 20 seconds of one core at slow_cold on the machine where
+it was timed, and tt costs about the same.
+
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice
-with XSPICE, Icarus Verilog, GNU make and Python 3 with numpy and pytest. `make signoff` runs
-`signoff run signoff/berquadcal.toml`, which simulates the benches at the three corners and with
-fixed-seed mismatch and judges every row of the specification. Only a run whose last line is
-SIGNOFF PASS is signed off. Until the whole specification is built the run ends SIGNOFF OPEN,
-and every row, cell or fault that is not met or not built stands in `signoff/pending` with its
-reason. CI (`.ci/run`) installs the Python packages, builds the logic, runs `make test` and the
-whole sign-off, and prints `signoff/pending`.
+with XSPICE, Icarus Verilog, KLayout with its Python module, Magic, Netgen, GNU make and
+Python 3 with numpy and pytest. `make signoff` runs `signoff run signoff/berquadcal.toml`, and
+`signoff run signoff/qcore.toml` signs off the drawn core. Only a run whose last line is SIGNOFF
+PASS is signed off. Until the whole specification is built the whole-circuit run ends SIGNOFF
+OPEN, and every row, cell or fault that is not met or not built stands in `signoff/pending`
+with its reason. CI (`.ci/run`) installs the Python packages, builds the logic, the layout and
+its extraction, runs `make test` and both sign-offs, and prints `signoff/pending`.
 
 Design benches outside the sign-off are make targets with `CORNER=tt|slow_cold|fast_hot`:
-`trim-codes`, `coupling-ac`, `tank-ac`, `comparator-bench`, `detector-bench`, `wrong-rotation`
-and `seeds` (the core bench from ten seeds, counting rotations). They run in `build/design/`.
+`trim-codes`, `coupling-ac`, `tank-ac`, `comparator-bench`, `detector-bench`, `detector-cin`,
+`offsets`, `wrong-rotation` and `seeds`. They run in `build/design/` on the schematic. The design
+benches and their results are in `doc/design_benches.rst`, the design review's findings in
+`doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
 
 ## Simulation time
 
-One calibration run simulates 155 ns at a 2 ps maximum step with the logic co-simulated. The
-first one timed at slow_cold took 8 minutes 30 seconds alone on a core, and about 12 minutes
-with seven others running beside it, so the bench allows 30 minutes. The whole sign-off
-(15 calibration runs, six core runs) took 22 minutes 24 seconds on 8 cores. The whole of
-`.ci/run`, in a fresh clone with an empty HOME, took 23 minutes 29 seconds on the same 8-core
-machine. On a 2-core machine the same CI would take about
-80 minutes, inside the 120-minute limit but far over the 30 minutes that CI aims at.
+Machines differ by more than twice, so the cost is budgeted as CPU time against the first
+cut's calibration run on the same machine, each run alone:
+
+| Run (slow_cold, +2% on tank I, alone, one thread) | CPU time | Against the first cut |
+|---|---|---|
+| First cut's cal bench (`ngspice -b` on the deck that its sign-off wrote) | 460.6 s | 100% |
+| Cal bench now, extracted qcore with parallel sub-units merged (`signoff sim ... --samples 0`) | 198.2 s | 43% |
+| The same on Magic's netlist as written (780 MOS instead of 188) | 667.0 s | 145% |
+
+The budget of 35% is not met and stands in `signoff/pending` as `cal_run_cost`. The first cut
+spent its time on 129,551 time points, most of them forced by the kick's breakpoints every
+10 ps. The bench now holds each kick draw for 100 ps, takes trapezoidal steps of at most 5 ps
+with reltol 1e-3, abstol 1e-10 and vntol 1e-5, and ends at 130 ns, which gives about 30,000
+points. What is left is the cost of each step, which the extraction's 3,546 equations and
+1,205 wiring capacitors roughly double against the schematic.
+
+ACCURACY
+
+The whole `signoff run signoff/berquadcal.toml` took 9 minutes 16 seconds on 8 cores and
+3,830 CPU-seconds with its runs beside each other, 8.3 first-cut cal runs. Its fifteen cal
+runs took 223 to 248 seconds each beside seven others against 198 alone, so at solo CPU times
+the whole run is nearer 7 first-cut runs, inside the budget of 8. That solo sum is an estimate
+from those two readings, not a measurement. Each bench's `minutes` keeps more than 2.5 times
+its slowest run seen beside seven others (cal 248 s against 20 minutes, core 53 s against 5,
+detector under 48 s against 3).
+
+CITIME
