@@ -306,3 +306,30 @@ At the crossing slow_hot_low the weak-swing gain falls to 0.59 V/rad, below the 
 target. Wake-up from power-down takes about 43 ns to settle fully (within 15% by 15 ns), and
 settling after a phase step takes 3.1 to 3.6 ns instead of about 2 ns. Offset under mismatch
 was not run.
+
+Second cut
+----------
+
+The results above are the first cut's. The runs below were made on the schematic of the second
+cut, outside CI, before qcore was drawn. The sign-off figures with the extracted core are in the
+README.
+
+``make offsets`` (detector with comparator, 30 seeds each) gave a total offset of 0.14 degrees
+mean and 1.93 sigma at tt (worst -4.09) and 1.12 mean and 1.75 sigma at slow_cold (worst 3.61).
+The comparator alone gave 0.17 and 0.06 degrees sigma.
+
+``make detector-cin`` gave about 38 fF per input node with the detector on. Powering it down
+moved each node by -1.7 to +2.4 fF at tt and slow_cold and by up to 4.0 fF at fast_hot, and the
+differential change per tank was at most 0.9 fF at tt and slow_cold and 1.5 fF at fast_hot. I
+and Q moved together within 0.21 fF. The detector drew 0.07 uA 40 to 50 ns after power-down, and
+the comparator resolved +/-0.5 mV at every corner and crossing with 0.95 to 1.45 ns of delay.
+
+The trim park level was chosen on a trim bank alone, its tanks driven at vdd +/-0.25 V and d0
+switched off at 2 ns, at slow_cold and fast_hot. With pmos of 0.15/1 um from 0.7 vdd the off
+node settled within about 5 ns and peaked at 0.94 and 1.03 V, and the all-off bank read 45 and
+44 fF with a Q near 4. The pmos of 0.15/0.5 um from vdd/2 needed over 20 ns at slow_cold, and
+the first cut's pull-ups from vdd let the node reach 1.39 V at fast_hot.
+
+The core bench with the forced wrong rotation (``--param force=1``) gave way at 12 ns at
+slow_hot_low and 10 ns at fast_wcs_passives with the new bias, against 19 and 17 ns in the
+first cut.

@@ -218,7 +218,12 @@ with reltol 1e-3, abstol 1e-10 and vntol 1e-5, and ends at 130 ns, which gives a
 points. What is left is the cost of each step, which the extraction's 3,546 equations and
 1,205 wiring capacitors roughly double against the schematic.
 
-ACCURACY
+The cheaper settings were checked on the final circuit (extracted qcore) at slow_cold with
++2% on tank I: the same cal bench with the first cut's settings (gear, reltol 1e-4, 2 ps steps,
+a kick draw every 10 ps) gave 1.092 degrees after calibration and 4.7440 GHz, and the bench as it
+stands gave 1.063 degrees and 4.7397 GHz, so 0.029 degrees and 0.09% apart against the allowed
+0.05 degrees and 0.1%. Both ended on code 17. The logic's schedule is unchanged, so every compare
+has its two cycles, and the held state is checked steady in every run.
 
 The whole `signoff run signoff/berquadcal.toml` took 9 minutes 16 seconds on 8 cores and
 3,830 CPU-seconds with its runs beside each other, 8.3 first-cut cal runs. Its fifteen cal
@@ -228,4 +233,7 @@ from those two readings, not a measurement. Each bench's `minutes` keeps more th
 its slowest run seen beside seven others (cal 248 s against 20 minutes, core 53 s against 5,
 detector under 48 s against 3).
 
-CITIME
+The whole `.ci/run`, in a fresh clone of e5879d0 with an empty HOME and CI=true, passed in
+10 minutes 5 seconds on the same 8-core machine and used 3,716 CPU-seconds of user time, 8.1
+first-cut cal runs. On a 2-core machine 2.5 times slower that is about 78 minutes, inside the
+120-minute limit but far over the 30 minutes that CI aims at.
