@@ -48,11 +48,11 @@ comparator-bench:
 detector-bench:
 	$(PYTHON) design/ngrun.py --corner $(CORNER) --cells quad_detector design/detector.sp $(RUNS)/detector_$(CORNER)
 
-seeds:
+seeds: extract
 	$(PYTHON) design/seeds.py --corner $(CORNER) --count 10 --jobs $(JOBS)
 
-wrong-rotation:
-	$(PYTHON) design/ngrun.py --corner $(CORNER) --param force=1 benches/core.sp $(RUNS)/wrong_rotation_$(CORNER) > /dev/null
+wrong-rotation: extract
+	$(PYTHON) design/ngrun.py --extracted --corner $(CORNER) --param force=1 benches/core.sp $(RUNS)/wrong_rotation_$(CORNER) > /dev/null
 	$(PYTHON) scripts/core_post.py --dir $(RUNS)/wrong_rotation_$(CORNER)
 
 clean:

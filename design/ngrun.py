@@ -66,6 +66,8 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--cells", help="comma-separated leaf cells to include (default: all)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="run qcore's extraction (make extract) in place of its schematic")
     parser.add_argument("--param", action="append", default=[],
                         help="NAME=VALUE, appended as .param after the deck's own")
     args = parser.parse_args()
@@ -76,6 +78,12 @@ def main():
     rundir.mkdir(parents=True)
     deck = pathlib.Path(args.deck).read_text().splitlines(keepends=True)
     body = "".join(deck[1:]).replace("$ROOT", str(ROOT))
+    if args.extracted:
+        schematic = f".include {ROOT}/cells/qcore.sp"
+        netlist = ROOT / "build/extracted/qcore_merged.spice"
+        if schematic not in body or not netlist.exists():
+            sys.exit(f"ngrun: --extracted needs {netlist} and a deck that includes cells/qcore.sp")
+        body = body.replace(schematic, f".include {netlist}")
     params = "".join(f".param {item}\n" for item in args.param)
     if params:
         body = body.replace("\n.end\n", "\n" + params + ".end\n")

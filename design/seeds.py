@@ -24,7 +24,7 @@ def main():
         for seed in batch:
             folder = runs / f"seed_{args.corner}_{seed}"
             jobs[seed] = (folder, subprocess.Popen(
-                [sys.executable, str(ROOT / "design/ngrun.py"), "--corner", args.corner,
+                [sys.executable, str(ROOT / "design/ngrun.py"), "--extracted", "--corner", args.corner,
                  "--seed", str(seed), str(ROOT / "benches/core.sp"), str(folder)],
                 stdout=subprocess.DEVNULL))
         for seed, (folder, job) in jobs.items():

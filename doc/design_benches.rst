@@ -311,14 +311,19 @@ Second cut
 ----------
 
 The results above are the first cut's. The runs below were made on the schematic of the second
-cut, outside CI, before qcore was drawn. The sign-off figures with the extracted core are in the
+cut, outside CI, before qcore was drawn. Since qcore is drawn, ``make wrong-rotation`` and
+``make seeds`` run the core bench on its extraction (``design/ngrun.py --extracted``), whose
+inner nets the bench probes by their flat names. At tt the forced start gave way 7 ns after
+enable, as in the sign-off. The sign-off figures with the extracted core are in the
 README.
 
 ``make offsets`` (detector with comparator, 30 seeds each) gave a total offset of 0.14 degrees
 mean and 1.93 sigma at tt (worst -4.09) and 1.12 mean and 1.75 sigma at slow_cold (worst 3.61).
 The comparator alone gave 0.17 and 0.06 degrees sigma.
 
-``make detector-cin`` gave about 38 fF per input node with the detector on. Powering it down
+``make detector-cin`` gave about 38 fF per input node with the detector on. It was run before
+the last resize of the cross-coupled pair's tails, which touched only output-side devices, and
+was not repeated after it. Powering it down
 moved each node by -1.7 to +2.4 fF at tt and slow_cold and by up to 4.0 fF at fast_hot, and the
 differential change per tank was at most 0.9 fF at tt and slow_cold and 1.5 fF at fast_hot. I
 and Q moved together within 0.21 fF. The detector drew 0.07 uA 40 to 50 ns after power-down, and

@@ -119,7 +119,7 @@ def main():
     # weaker swing across the power-down, against the last compare with the detector on
     t_before = t_done - BEFORE_NS * 1e-9
     if t_before < t_window:
-        raise waveform.WaveformError("cal_done rises less than 6 ns after the midscale window opens")
+        raise waveform.WaveformError(f"cal_done rises less than {BEFORE_NS:g} ns after the midscale window opens")
     before_swing, _ = waveform.weaker(waveform.swing_vpp(t, i, t_before, t_done),
                                       waveform.swing_vpp(t, q, t_before, t_done))
     after_swing, _ = waveform.weaker(swing_i, swing_q)

@@ -196,7 +196,8 @@ its extraction, runs `make test` and both sign-offs, and prints `signoff/pending
 
 Design benches outside the sign-off are make targets with `CORNER=tt|slow_cold|fast_hot`:
 `trim-codes`, `coupling-ac`, `tank-ac`, `comparator-bench`, `detector-bench`, `detector-cin`,
-`offsets`, `wrong-rotation` and `seeds`. They run in `build/design/` on the schematic. The design
+`offsets`, `wrong-rotation` and `seeds`. They run in `build/design/` on the schematic, except
+`wrong-rotation` and `seeds`, which run the core bench on qcore's extraction. The design
 benches and their results are in `doc/design_benches.rst`, the design review's findings in
 `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
 
@@ -233,7 +234,8 @@ from those two readings, not a measurement. Each bench's `minutes` keeps more th
 its slowest run seen beside seven others (cal 248 s against 20 minutes, core 53 s against 5,
 detector under 48 s against 3).
 
-The whole `.ci/run`, in a fresh clone of e5879d0 with an empty HOME and CI=true, passed in
-10 minutes 5 seconds on the same 8-core machine and used 3,716 CPU-seconds of user time, 8.1
-first-cut cal runs. On a 2-core machine 2.5 times slower that is about 78 minutes, inside the
-120-minute limit but far over the 30 minutes that CI aims at.
+The whole `.ci/run`, in a fresh clone of ea1cb53 with an empty HOME and CI=true, passed in
+9 minutes 7 seconds on the same 8-core machine and used 3,666 CPU-seconds of user time, 8.0
+first-cut cal runs, build and tests included (an earlier run on e5879d0 took 10 minutes 5 seconds
+and 3,716 CPU-seconds). On a 2-core machine 2.5 times slower that is about 76 minutes, inside
+the 120-minute limit but far over the 30 minutes that CI aims at.
