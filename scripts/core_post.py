@@ -39,6 +39,40 @@ def rotation_time(t, i, q, t_start):
     return last_bad
 
 
+def _steady(record, names):
+    missing = [name for name in ("time", *names) if name not in record]
+    if missing:
+        raise waveform.WaveformError(f"record has no column {', '.join(missing)}")
+    t = record["time"]
+    window = t >= t[-1] - STEADY_NS * 1e-9
+    return {name: record[name][window] for name in names}
+
+
+def headroom(tails):
+    """Tail and switch headroom over the steady window."""
+    emitter_names = [f"emitter_cpl{k}" for k in range(1, 5)]
+    steady = _steady(tails, ["vds_core", "vds_coreq", "vds_cpl", "switch_core", *emitter_names])
+    return {
+        "tail_vds_min_v": f"{min(np.min(steady['vds_core']), np.min(steady['vds_coreq'])):.4f}",
+        "cpl_vds_min_v": f"{np.min(steady['vds_cpl']):.4f}",
+        "switch_drop_max_mv": f"{np.max(steady['switch_core']) * 1e3:.2f}",
+        "cpl_emitter_min_v": f"{min(np.min(steady[name]) for name in emitter_names):.4f}",
+    }
+
+
+def junction_limits(junctions):
+    """Base-collector forward bias, vbase margin and trim node levels over the steady window."""
+    vbc_names = ["vbc_i1", "vbc_i2", "vbc_q1", "vbc_q2"]
+    trim_names = ["trim_i_a", "trim_i_b", "trim_q_a", "trim_q_b"]
+    steady = _steady(junctions, [*vbc_names, *trim_names, "vbase_drop"])
+    return {
+        "vbc_max_v": f"{max(np.max(steady[name]) for name in vbc_names):.4f}",
+        "vbase_below_vdd_mv": f"{np.min(steady['vbase_drop']) * 1e3:.1f}",
+        "trim_node_max_v": f"{max(np.max(steady[name]) for name in trim_names):.4f}",
+        "trim_node_min_v": f"{min(np.min(steady[name]) for name in trim_names):.4f}",
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -66,25 +100,10 @@ def main():
     print(f"lead_deg = {phase['lead_deg']:.3f}")
     print(f"rotation_ns = {(rotation_time(t, i, q, t_enable) - t_enable) * 1e9:.2f}")
 
-    # headroom over the steady window
-    tt = tails["time"]
-    steady = tt >= tt[-1] - STEADY_NS * 1e-9
-    tail_vds = min(np.min(tails["vds_core"][steady]), np.min(tails["vds_coreq"][steady]))
-    emitters = min(np.min(tails[f"emitter_cpl{k}"][steady]) for k in range(1, 5))
-    print(f"tail_vds_min_v = {tail_vds:.4f}")
-    print(f"cpl_vds_min_v = {np.min(tails['vds_cpl'][steady]):.4f}")
-    print(f"switch_drop_max_mv = {np.max(tails['switch_core'][steady]) * 1e3:.2f}")
-    print(f"cpl_emitter_min_v = {emitters:.4f}")
-
-    # junctions and device ratings over the steady window
-    tj = junctions["time"]
-    steady = tj >= tj[-1] - STEADY_NS * 1e-9
-    vbc = max(np.max(junctions[name][steady]) for name in ("vbc_i1", "vbc_i2", "vbc_q1", "vbc_q2"))
-    trim = [junctions[name][steady] for name in ("trim_i_a", "trim_i_b", "trim_q_a", "trim_q_b")]
-    print(f"vbc_max_v = {vbc:.4f}")
-    print(f"vbase_below_vdd_mv = {np.min(junctions['vbase_drop'][steady]) * 1e3:.1f}")
-    print(f"trim_node_max_v = {max(np.max(node) for node in trim):.4f}")
-    print(f"trim_node_min_v = {min(np.min(node) for node in trim):.4f}")
+    for name, value in headroom(tails).items():
+        print(f"{name} = {value}")
+    for name, value in junction_limits(junctions).items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,12 @@ import sys
 # Devices of the kit that take m, with the number of their terminals
 DEVICES = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "cap_cmim": 2, "npn13G2": 4, "npn13g2": 4, "rppd": 3}
 
+# MOS devices are symmetric in source and drain, so copies drawn either way round merge. Their
+# junctions scale with area and perimeter, so the merged device carries the mean of each.
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+JUNCTIONS = ("as", "ad", "ps", "pd")
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
+
 
 class NetlistError(ValueError):
     """An extracted netlist that cannot be merged."""
@@ -21,12 +27,37 @@ def _value(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
+def _mos(nets, params):
+    """Source and drain in name order, the junction values split out and swapped with them."""
+    junctions, rest = {}, []
+    for field in params:
+        key, _, value = field.partition("=")
+        if key.lower() in JUNCTIONS:
+            junctions[key.lower()] = _length(value)
+        else:
+            rest.append(field)
+    if len(junctions) not in (0, len(JUNCTIONS)):
+        raise NetlistError(f"some of {', '.join(JUNCTIONS)} missing in: {' '.join(params)}")
+    drain, gate, source, bulk = nets
+    if source < drain:
+        drain, source = source, drain
+        junctions = {SWAPPED[key]: value for key, value in junctions.items()}
+    return (drain, gate, source, bulk), tuple(rest), junctions
+
+
+def _length(text):
+    scale = {"p": 1e-12, "u": 1e-6}
+    match = re.fullmatch(r"([-+0-9.eE]+)([pu]?)", text)
+    if not match:
+        raise NetlistError(f"unreadable junction value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
 def merge(lines, heating=()):
     """Return the lines with identical devices on identical nets written once with m, and the
     wiring capacitors between the same two nets summed. heating lists (name prefix, kelvin) for
     npn13G2 devices that take a fixed temperature rise in place of the self-heating node."""
     out, devices, caps = [], {}, {}
-    order = []
     for line in lines:
         fields = line.split()
         if not fields or line.startswith(("*", ".")):
@@ -47,11 +78,17 @@ def merge(lines, heating=()):
                     params += ["selft=0", f"dtemp={rise}"]
             if any(field.startswith("m=") for field in params):
                 raise NetlistError(f"{name} already carries m")
-            key = (model, tuple(fields[1:at]), tuple(params))
+            nets, junctions = tuple(fields[1:at]), {}
+            if model in MOS:
+                nets, params, junctions = _mos(nets, params)
+            key = (model, nets, tuple(params))
             if key not in devices:
-                devices[key] = [name, 0]
+                devices[key] = [name, 0, {}, 0]
                 out.append(("device", key))
             devices[key][1] += 1
+            devices[key][3] += bool(junctions)
+            for junction, value in junctions.items():
+                devices[key][2][junction] = devices[key][2].get(junction, 0.0) + value
         elif name[0] in "Cc":
             if len(fields) != 4:
                 raise NetlistError(f"unreadable capacitor: {line}")
@@ -68,9 +105,12 @@ def merge(lines, heating=()):
             text.append(item)
         elif kind == "device":
             model, nets, params = item
-            name, count = devices[item]
+            name, count, junctions, sized = devices[item]
+            if sized not in (0, count):
+                raise NetlistError(f"{name}: junction sizes on {sized} of {count} parallel copies")
+            sizes = [f"{key}={junctions[key] / count:.6g}" for key in JUNCTIONS if key in junctions]
             multiplier = [f"m={count}"] if count > 1 else []
-            text.append(" ".join([name, *nets, model, *params, *multiplier]))
+            text.append(" ".join([name, *nets, model, *params, *sizes, *multiplier]))
         else:
             name, value = caps[item]
             text.append(f"{name} {item[0]} {item[1]} {value:.6g}")

@@ -49,7 +49,29 @@ def test_fixed_heating_by_name():
     assert merged["Xcpl_q1"].endswith("selft=0 dtemp=2.0")
 
 
+def test_mos_drawn_either_way_round_merges_with_mean_junctions():
+    lines = NETLIST[:2] + [
+        "X7 a g b vss sg13_lv_nmos w=2u l=0.3u as=1p ad=2p ps=4u pd=6u",
+        "X8 b g a vss sg13_lv_nmos w=2u l=0.3u as=4p ad=3p ps=10u pd=8u",
+    ] + NETLIST[2:]
+    merged = devices(merge_parallel.merge(lines))
+    assert "X8" not in merged
+    # net a carries 2p + 4p of junction area, net b 1p + 3p
+    assert merged["X7"] == "X7 a g b vss sg13_lv_nmos w=2u l=0.3u as=2e-12 ad=3e-12 ps=6e-06 pd=8e-06 m=2"
+
+
+def test_other_gates_do_not_merge_when_swapped():
+    lines = NETLIST[:2] + [
+        "X7 a g b vss sg13_lv_nmos w=2u l=0.3u as=1p ad=1p ps=4u pd=4u",
+        "X8 b a g vss sg13_lv_nmos w=2u l=0.3u as=1p ad=1p ps=4u pd=4u",
+    ] + NETLIST[2:]
+    merged = devices(merge_parallel.merge(lines))
+    assert "m=" not in merged["X7"] and "m=" not in merged["X8"]
+
+
 @pytest.mark.parametrize("line, message", [
+    ("X9 a g vss vss sg13_lv_nmos w=1u as=1p ad=1p", "missing"),
+    ("X9 a g vss vss sg13_lv_nmos w=1u as=1p ad=1p ps=2u pd=lots", "unreadable junction"),
     ("X9 a b g vss nokit_device w=1u", "unknown device"),
     ("X9 a b vss sg13_lv_nmos w=1u", "terminals"),
     ("X9 a g vss vss sg13_lv_nmos w=1u m=2", "already carries m"),

@@ -120,7 +120,12 @@ and its planted fault (a trim sub-unit without its Via1) fails LVS. qcore is 187
 extraction that the whole-circuit benches run is Magic's netlist with the drawn array's parallel
 sub-units merged back into devices with m (`make extract`, `scripts/merge_parallel.py`), which
 keeps every wiring capacitor and moved the cal figures at slow_cold by under 0.002 degrees and
-0.002%.
+0.002%. MOS sub-units drawn with source and drain either way round merge too, with the mean of
+their junction areas and perimeters, so the merged device carries the same junctions in all.
+Note that the kit draws its length and width mismatch once for each instance, not scaled by m,
+so in the mismatch samples a merged tail or switch takes one length draw for all its sub-units.
+That overstates the length mismatch of the merged coupling and core tails by the square root
+of their sub-unit count (threshold and mobility mismatch do scale with m).
 
 Two things of the drawn core hurt. The tanks couple to each other through about 29 fF between
 ip and qp (the bank's TopMetal1 stripes side by side), which shifts the untrimmed lead by about
