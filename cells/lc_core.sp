@@ -23,12 +23,12 @@ XRb2 bn vbase vss rppd w=0.5u l=3.8u b=0
 XCt1 p n cap_cmim w=13.4u l=11.5u
 XCt2 n p cap_cmim w=13.4u l=11.5u
 
-* tail, 1.9 mA from a 1:12.7 copy of the bias diode
+* tail, 1.46 mA at tt from a 1:11.8 copy of the bias diode
 * 160 um at 0.3 um gives a knee near 0.12 V, under the 0.13 V headroom budget
 XMtail e vtail s vss sg13_lv_nmos w=160u l=0.3u ng=32 as=27.2p ad=27.2p ps=180u pd=180u
 
 * enable switch on the source side, so the tail gate never moves
-* 120 um drops about 10 mV at 1.9 mA with the gate at vdd
+* 120 um drops under 10 mV at the tail current with the gate at vdd
 XMsw s engate vss vss sg13_lv_nmos w=120u l=0.13u ng=24 as=20.4p ad=20.4p ps=135u pd=135u
 
 * enable driver, two inverters sized up by four so the switch gate turns in about 50 ps

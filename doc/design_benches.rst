@@ -338,3 +338,489 @@ the first cut's pull-ups from vdd let the node reach 1.39 V at fast_hot.
 The core bench with the forced wrong rotation (``--param force=1``) gave way at 12 ns at
 slow_hot_low and 10 ns at fast_wcs_passives with the new bias, against 19 and 17 ns in the
 first cut.
+
+Core at the crossings
+---------------------
+
+After the bias rework (vbase from a diode npn13G2 on a replica tail) the unforced core bench was
+run once, outside CI, on qcore's extraction at the five crossings that the specification's ranges
+allow, with tt, slow_cold and fast_hot beside them for reference. The crossings are the corners
+of ``design/ngrun.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - res and cap
+     - hbt
+   * - slow_hot_low
+     - ss
+     - 1.14
+     - 105
+     - wcs
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.14
+     - 105
+     - bcs
+     - bcs
+   * - fast_cold_high
+     - ff
+     - 1.26
+     - -20
+     - bcs
+     - bcs
+   * - slow_bcs_passives
+     - ss
+     - 1.14
+     - -20
+     - bcs
+     - wcs
+   * - fast_wcs_passives
+     - ff
+     - 1.26
+     - 105
+     - wcs
+     - bcs
+
+Each core run is::
+
+    python3 design/ngrun.py --extracted --corner NAME benches/core.sp DIR
+    python3 scripts/core_post.py --dir DIR
+
+with the code at 10000, the half step off and the detector down. qcore is its extraction
+(``make extract``), and the bias and inductors are schematics. The bench prints the lowest tail
+Vds but not the tail's saturation voltage, so we read that from the operating point of the bias
+with one schematic core (``python3 design/ngrun.py --corner NAME --cells
+bias,lc_core,tank_inductor design/core_headroom.sp DIR``). The tail margin below is the lowest
+tail Vds of the transient less that saturation voltage.
+
+Bias as it was
+~~~~~~~~~~~~~~
+
+The bias of the rework had a 1/12.7 core tail reference and a 4.6 um margin resistor (about
+0.2 V). Extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot_low
+     - fast_hot_low
+     - fast_cold_high
+     - slow_bcs_passives
+     - fast_wcs_passives
+   * - Frequency (GHz)
+     - 4.979
+     - 4.777
+     - 5.204
+     - 4.765
+     - 5.206
+     - 5.220
+     - 5.195
+     - 4.784
+   * - Swing, weaker phase (Vpp)
+     - 1.008
+     - 0.814
+     - 1.205
+     - 0.830
+     - 1.120
+     - 1.179
+     - 0.909
+     - 1.089
+   * - Start-up to 90% (ns)
+     - 5.23
+     - 6.39
+     - 4.61
+     - 6.81
+     - 4.96
+     - 4.22
+     - 5.96
+     - 4.79
+   * - Forward Vbc, largest (V)
+     - 0.373
+     - 0.328
+     - 0.371
+     - 0.281
+     - **0.416**
+     - **0.440**
+     - 0.357
+     - 0.354
+   * - Lowest tail Vds (mV)
+     - 260
+     - 208
+     - 297
+     - 270
+     - 269
+     - 253
+     - 196
+     - 333
+   * - Tail saturation voltage (mV, schematic)
+     - 172
+     - 149
+     - 210
+     - 202
+     - 209
+     - 157
+     - 149
+     - 210
+   * - Tail margin (mV)
+     - 88
+     - 59
+     - 86
+     - 68
+     - 60
+     - 96
+     - 47
+     - 122
+   * - Tail current at the operating point (mA, schematic)
+     - 1.62
+     - 1.41
+     - 1.84
+     - 1.56
+     - 1.75
+     - 1.72
+     - 1.40
+     - 1.87
+   * - vbase below vdd (mV)
+     - 111
+     - 58
+     - 212
+     - 100
+     - 122
+     - 143
+     - 70
+     - 174
+
+Frequency, swing and start-up held at every crossing. The forward Vbc missed the project's
+0.4 V row (``vbc_forward``) at fast_hot_low and fast_cold_high. Every tail stayed in saturation,
+and the smallest tail margin was 47 mV at slow_bcs_passives, close to the 40 mV that the DC
+reading had predicted.
+
+Over all eight runs the Vbc peak follows vbase - vdd + 0.46 to 0.49 times the weaker phase's
+differential swing. At ff the tail runs 1.72 to 1.87 mA against 1.40 to 1.56 mA at ss, because
+it sits at a lower Vds than its reference diode, whose Vgs is largest at ss, and the 0.3 um
+channel makes that gap cost current. So ff swings 1.12 to 1.21 Vpp, while vbase stood 0.26 to
+0.29 V above the core's Vbe there, with the feed delivering its full 340 uA or so into the margin
+resistor. At the slow cold corners the feed
+is in triode and vbase is held 60 to 70 mV under vdd by the feed, not by the resistor.
+
+Attempts
+~~~~~~~~
+
+Each attempt was the core bench on the extraction with a copy of ``cells/bias.sp`` in place of
+the cell, at the four corners that bound the trade (tail margin as above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Vbc at fast_cold_high (V)
+     - Vbc at fast_hot_low (V)
+     - Tail margin at fast_hot_low (mV)
+     - Tail margin at slow_bcs_passives (mV)
+     - Swing at slow_cold (Vpp)
+   * - none
+     - 0.440
+     - 0.416
+     - 60
+     - 47
+     - 0.814
+   * - margin resistor 3.9 um
+     - 0.412
+     - 0.392
+     - 41
+     - 36
+     - 0.810
+   * - margin resistor 3.6 um
+     - 0.399
+     - 0.381
+     - 32
+     - 30
+     - 0.807
+   * - margin resistor 3.3 um
+     - 0.386
+     - 0.369
+     - 22
+     - 24
+     - 0.805
+   * - tail reference 1/11.8, resistor 4.2 um
+     - 0.391
+     - 0.372
+     - 63
+     - 52
+     - 0.750
+   * - tail reference 1/11.8, resistor 3.9 um
+     - 0.379
+     - 0.361
+     - 55
+     - 47
+     - 0.748
+
+Shortening the margin resistor alone cannot serve both ends. It brings Vbc under 0.4 V only at
+3.6 um and below, where the tail margin at fast_hot_low and slow_bcs_passives falls to about
+30 mV and less. A smaller core tail lowers the ff swing, and with it the Vbc peak, and leaves the
+tails more margin, at the cost of 7 to 9% of swing at every corner. We took the last row.
+
+What was changed
+~~~~~~~~~~~~~~~~
+
+In ``cells/bias.sp`` the core tail reference ``XMtc`` went from 12.6 to 13.6 um (1/12.7 to 1/11.8
+of the tail), its switch copy ``XMtcs`` from 8.2 to 8.8 um in step, and the margin resistor
+``XRm`` from 4.6 to 3.9 um. Nothing in qcore changed. Extracted core with the new bias, same
+commands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot_low
+     - fast_hot_low
+     - fast_cold_high
+     - slow_bcs_passives
+     - fast_wcs_passives
+   * - Frequency (GHz)
+     - 4.970
+     - 4.768
+     - 5.196
+     - 4.757
+     - 5.198
+     - 5.210
+     - 5.185
+     - 4.777
+   * - Swing, weaker phase (Vpp)
+     - 0.931
+     - 0.748
+     - 1.119
+     - 0.758
+     - 1.039
+     - 1.094
+     - 0.834
+     - 1.010
+   * - Start-up to 90% (ns)
+     - 5.29
+     - 6.40
+     - 4.80
+     - 7.24
+     - 5.16
+     - 4.22
+     - 5.97
+     - 4.79
+   * - Forward Vbc, largest (V)
+     - 0.319
+     - 0.288
+     - 0.308
+     - 0.236
+     - 0.361
+     - 0.379
+     - 0.312
+     - 0.291
+   * - Lowest tail Vds (mV)
+     - 250
+     - 205
+     - 282
+     - 264
+     - 260
+     - 239
+     - 192
+     - 314
+   * - Tail saturation voltage (mV, schematic)
+     - 168
+     - 145
+     - 206
+     - 197
+     - 204
+     - 153
+     - 145
+     - 206
+   * - Tail margin (mV)
+     - 82
+     - 61
+     - 76
+     - 67
+     - 55
+     - 87
+     - 47
+     - 109
+   * - Tail current at the operating point (mA, schematic)
+     - 1.46
+     - 1.27
+     - 1.66
+     - 1.41
+     - 1.59
+     - 1.54
+     - 1.26
+     - 1.69
+   * - Lowest coupling tail Vds (mV)
+     - 324
+     - 229
+     - 450
+     - 334
+     - 340
+     - 336
+     - 226
+     - 454
+   * - vbase below vdd (mV)
+     - 127
+     - 66
+     - 232
+     - 113
+     - 137
+     - 162
+     - 79
+     - 199
+   * - Off trim nodes, lowest to highest (V)
+     - 0.70 to 0.97
+     - 0.68 to 0.90
+     - 0.72 to 1.03
+     - 0.68 to 0.90
+     - 0.64 to 0.94
+     - 0.72 to 1.03
+     - 0.67 to 0.91
+     - 0.72 to 1.03
+
+The oscillator started with I leading Q at every crossing. With the wrong rotation forced
+(``--param force=1``) it gave way 8 ns after enable at slow_hot_low, 6 ns at slow_bcs_passives
+and 7 ns at fast_wcs_passives.
+
+The sign-off core bench (``signoff sim signoff/berquadcal.toml core --corner NAME``) held every
+row at tt, slow_cold and fast_hot: 4.768 to 5.196 GHz, 0.748 Vpp at the least (slow_cold),
+start-up 6.40 ns at the most, Vbc 0.319 V at the most (tt), and the wrong rotation gone by 4 to
+7 ns, 8 ns hot at the low supply. One calibration at slow_cold (``signoff sim
+signoff/berquadcal.toml cal --corner slow_cold --at asym=0.02 --samples 0``) ended on code 17 as
+before, with 0.637 degrees of quadrature error (1.063 before), whole-circuit start-up of 6.16 ns,
+6.42 mW and cal_done at 112.65 ns. Its weaker swing still falls by 2.50% across the detector's
+power-down (2.55% before), which stays pending as ``swing_powerdown``.
+
+The two crossings that missed can be reached from fast_hot. ``signoff sim
+signoff/berquadcal.toml core --corner fast_hot --at temp=-20`` and ``--at vdd=1.14`` gave the
+figures of fast_cold_high and fast_hot_low above to the last digit.
+
+Trim bank, coupling pair and tank at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trim-codes``, ``make coupling-ac`` and ``make tank-ac`` (schematic) were run at each
+crossing, and the reach bench of ``signoff/qcore.toml`` on qcore's extraction
+(``benches/reach.sp`` with an include of ``cells/qcore.sp`` added, so that ``design/ngrun.py
+--extracted --cells tank_inductor,lc_core,coupling_gm,trim_bank`` swaps in the extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot_low
+     - fast_hot_low
+     - fast_cold_high
+     - slow_bcs_passives
+     - fast_wcs_passives
+   * - Smallest step of the bank (fF)
+     - 3.84
+     - 4.23
+     - 3.38
+     - 3.35
+     - 3.34
+     - 4.26
+   * - Mean step (fF)
+     - 3.92
+     - 4.31
+     - 3.46
+     - 3.43
+     - 3.47
+     - 4.35
+   * - Midscale step (fF)
+     - 3.83
+     - 4.22
+     - 3.43
+     - 3.39
+     - 3.34
+     - 4.32
+   * - Half step (fF)
+     - 1.89
+     - 2.08
+     - 1.66
+     - 1.65
+     - 1.68
+     - 2.10
+   * - Q of the bank at 11111
+     - 7.9
+     - 5.4
+     - 7.3
+     - 10.2
+     - 7.8
+     - 6.8
+   * - Reach, extracted qcore (%)
+     - 3.45
+     - 3.62
+     - 2.95
+     - 3.09
+     - 2.99
+     - 3.82
+   * - abs(Gmc) (mS)
+     - 1.92
+     - 1.80
+     - 1.72
+     - 1.93
+     - 1.73
+     - 2.07
+   * - Coupling lead at 5 GHz (deg)
+     - 48.5
+     - 40.3
+     - 47.3
+     - 54.7
+     - 47.8
+     - 47.4
+   * - Tank resonance, cores off (GHz, schematic)
+     - 5.365
+     - 5.132
+     - 5.632
+     - 5.634
+     - 5.622
+     - 5.142
+   * - Tank Q, cores off (schematic)
+     - 8.0
+     - 7.7
+     - 8.0
+     - 8.1
+     - 8.1
+     - 7.7
+   * - Tank resonance, cores off (GHz, extracted)
+     - 5.069
+     - 4.870
+     - 5.297
+     - 5.297
+     - 5.289
+     - 4.877
+   * - Tank Q, cores off (extracted)
+     - 7.7
+     - 7.4
+     - 7.7
+     - 7.8
+     - 7.8
+     - 7.5
+
+The tank Q is the peak differential resistance over the reactance of the 1.5 nH that
+``design/tank_ac.sp`` assumes. The tank figures were read with the bias as it was and again
+with the new bias (``make tank-ac``), and moved by under 0.1 fF. The coupling pair's figures
+did not move, because its reference branch was not changed.
+
+Every code step is positive at every crossing, and the reach of 2.95% at fast_hot_low is the
+smallest, above the specification's 2.5%. Two figures are lower than the first cut showed at its
+corners. The coupling lead is 40.3 degrees at slow_hot_low (46.5 at the least in the first cut),
+still above the 33 to 37 degrees at which a forced wrong rotation stayed stable, and the forced
+case there gave way at 8 ns. The bank's Q at full code is 5.4 at slow_hot_low (7.6 at the least
+in the first cut), which only lowers the tank Q near code 11111. Neither has a row, and neither
+can be mended in the bias.
+
+Not run at the crossings: the calibration, mismatch, the detector with the new bias (its branch
+is unchanged), and the trim codes on the extraction.

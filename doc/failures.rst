@@ -221,3 +221,13 @@ The first replica feed for vbase, a 220 um pmos, ran out of headroom at slow_col
 vbase 76 mV under vdd with 24 mV of tail margin. A 560 um feed and a 64 um replica fixed it.
 At fast_hot the base-collector peaks still passed 0.4 V with vbase at 1.03 V because the swing
 was 1.48 Vpp, so the core tail came down to about 1.9 mA.
+
+Base-collector peaks over 0.4 V at the fast crossings
+-----------------------------------------------------
+Run unforced at the crossings on the extracted core, the core reached 0.440 V of forward Vbc at
+ff, 1.26 V and -20 C, and 0.416 V at ff, 1.14 V and 105 C. The ff tails carried 1.72 to 1.87 mA
+and swung 1.12 to 1.21 Vpp, with vbase 0.26 to 0.29 V above the core's Vbe. Cutting only the
+margin resistor brought Vbc under 0.4 V once the tail margin fell to 30 mV or less, so the core
+tail reference went from 1/12.7 to 1/11.8 and the margin resistor from 4.6 to 3.9 um. Vbc is now
+0.379 V at worst, every tail keeps at least 47 mV over its saturation voltage, and the swing
+fell by 7 to 9% (0.748 Vpp at slow_cold). Both crossings are now project rows from fast_hot.
