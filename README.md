@@ -168,14 +168,30 @@ The detector bench (`benches/detector.sp`) gave:
 
 The gain misses 1 V/rad at both fast hot crossings, and near latch at the slow cold ones the
 detector settles slowly. Both are listed in `signoff/pending`. The slow hot crossing is the
-project row `detector_gain_hot`. The comparator decided +/-0.5 mV at every crossing. The core
-bench was run at the crossings only with the forced wrong rotation (`--param force=1`, on the
-schematic before the tank and trim sizes were last changed): it gave way at 12 ns at
-slow_hot_low and 10 ns at fast_wcs_passives, against 19 and 17 ns in the first cut, and the
-slow hot case is the project row `wrong_rotation_hot`. The unforced core bench, the trim codes,
-the coupling AC and the tank AC were not run at the crossings, and a DC reading of the new bias
-predicts about 40 mV of tail margin at slow_bcs_passives and a forward Vbc near 0.45 V at
-fast_hot_low. That is listed in `signoff/pending` as `core_crossings`.
+project row `detector_gain_hot`. The comparator decided +/-0.5 mV at every crossing.
+
+The core bench ran unforced on the extracted qcore at the crossings (`python3 design/ngrun.py
+--extracted --corner NAME benches/core.sp DIR`, bias as committed in 9cae384):
+
+| Crossing | Frequency (GHz) | Weaker swing (Vpp) | Start-up (ns) | Forward Vbc (V) | Tail margin (mV) |
+|---|---|---|---|---|---|
+| slow_hot_low | 4.757 | 0.758 | 7.24 | 0.236 | 67 |
+| fast_hot_low | 5.198 | 1.039 | 5.16 | 0.361 | 55 |
+| fast_cold_high | 5.210 | 1.094 | 4.22 | 0.379 | 87 |
+| slow_bcs_passives | 5.185 | 0.834 | 5.97 | 0.312 | 47 |
+| fast_wcs_passives | 4.777 | 1.010 | 4.79 | 0.291 | 109 |
+
+The tail margin is the lowest tail Vds of the transient less the tail's saturation voltage at
+the operating point (`design/core_headroom.sp`, schematic). Before the bias change the forward
+Vbc reached 0.440 V at fast_cold_high and 0.416 V at fast_hot_low, so the core tail reference
+and the vbase margin came down, and those two crossings are now the project rows
+`vbc_forward_cold_high` and `vbc_forward_hot_low` (fast_hot at -20 C, and at 1.14 V). The
+forced wrong rotation gave way at 6 to 8 ns at the crossings. The trim codes stayed monotonic
+(smallest step 3.34 fF), the reach on the extraction was at least 2.95% (fast_hot_low) and the
+tank Q 7.4 to 7.8 extracted. Two figures fell below the first cut's records without failing a
+row: the coupling pair's lead is 40.3 degrees at slow_hot_low (46.5 was the first cut's lowest,
+and 33 to 37 degrees let a wrong rotation hold) and the bank's Q at full code is 5.4 there. The
+runs and their commands are in `doc/design_benches.rst`.
 
 ## Use
 
