@@ -167,6 +167,18 @@ first cut's. The benches now run that netlist with identical devices on identica
 into one with m (``make extract``). The figures moved by under 0.002 degrees and 0.002%, and the
 run takes 198 CPU-seconds, 43% of the first cut's, still over the 35% budget.
 
+Calibration cost, second pass
+-----------------------------
+At 43% of the first cut's cost the cal run was still over its 35% budget. Its record showed
+29,952 time points for 130 ns against 26,000 at the 5 ps limit, 3.85 Newton iterations a point
+and 84% of the time in device loading, so we cut the iterations and the devices rather than the
+step. MOS sub-units drawn with source and drain the other way round now merge as well (140 MOS in
+qcore instead of 188, 13% less time). abstol of 1 nA in place of 0.1 nA saved 6% of the
+iterations. The kick stops at 12 ns, after start-up, which removes its breakpoints from the rest
+of the record (11% fewer points). The calibrated phase moved by under 0.002 degrees and the
+frequency by 0.01% at slow_cold. A shorter record failed, because the held window needs 14 ns
+after cal_done. The run now costs 29% of the first cut's.
+
 qcore drew tank caps that did not fit
 -------------------------------------
 The extracted core added 70 to 90 fF per tank and lowered the frequency by 5.6%. Shrinking the
