@@ -205,8 +205,16 @@ Layout: tanks coupled to each other
 -----------------------------------
 In the extracted core I and Q swung 1.06 and 0.88 Vpp. Pruning capacitors from the netlist
 showed the cause: about 43 fF between ip and qp (and in and qn) from the bank's TopMetal1
-stripes side by side. Reordering the columns to I I Q Q | Q Q I I cut it to 29 fF. Regrouping
-the columns would remove it and is not done.
+stripes side by side. Reordering the columns to I I Q Q | Q Q I I cut it to 29 fF, which still
+shifted the untrimmed lead by about 9 degrees, and with -2% on tank I the search ended at codes
+30 and 31 of 31. The columns now run in pairs, ip ip qp qp qn qn in in | qn qn ip ip in in qp qp,
+so each node has one neighbour of each node of the other tank, and the tank tracks run ip, in,
+qp, qn with 4 um between in and qp. The differential coupling fell from 46.9 to -1.0 fF and the
+untrimmed lead at tt from 99.3 to 88.0 degrees. On the way, n-side straps on Metal4 under the
+Metal5 p-side straps coupled a group's two sides by 10 to 16 fF and cut the reach to 1.97%, so
+each bank keeps one Metal5 track per gap to edge and centre buses. Buses at 0.5 um pitch failed
+the Metal3 to Metal5 spacing rules at their via pads, and TopMetal1 bridges drawn to the pad
+edges failed TM1.b, so the buses sit at 0.8 um and the bridges stop at the stripe edges.
 
 Detector bias line left open
 ----------------------------

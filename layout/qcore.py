@@ -223,26 +223,38 @@ def cap(cell, x, y, size, count=1, height=None):
 
 
 # trim bank
-# Each column is one tank node's side of a sub-unit per row: the p side columns on the left of the
-# centre line, their n side mirrors on the right. I and Q alternate A B B A within each half, so a
-# linear gradient leaves the two banks equal, and both banks hold the same group in every row.
+# Each column is one side of a sub-unit per row, under a TopMetal1 stripe of its tank node. The
+# columns come in runs of two, ip qp qn in | qn ip in qp, so that every tank node has exactly one
+# neighbour of each node of the other tank. The stripes' coupling from tank to tank then cancels in
+# the differential mode, every node sees the same neighbours and one array end or centre-gap side,
+# and I and Q share one centroid. Both banks hold the same group in every row.
 COLUMN = 3.6
 ROW = 4.9
 CENTRE_GAP = 8.0
-HALF_COLUMNS = ["I", "I", "Q", "Q", "Q", "Q", "I", "I"]
+COLUMNS = ["ip", "ip", "qp", "qp", "qn", "qn", "in", "in", "qn", "qn", "ip", "ip", "in", "in", "qp", "qp"]
 ROWS = ["d4", "d4", "d4", "d4", "d3", "d3", "d2", "d1", "mixed", "d2", "d3", "d3", "d4", "d4", "d4", "d4"]
-MIXED = ["hf", "d0", "d0", "hs"]
+# In the mixed row each run holds either both d0 units or the two half units, so none of these
+# single-row groups needs a bus.
+MIXED = {"ip": ["d0", "d0", "hf", "hs"], "in": ["hf", "hs", "d0", "d0"], "qp": ["hf", "hs", "d0", "d0"],
+         "qn": ["d0", "d0", "hf", "hs"]}
 # The switched nodes' straps run on Metal5 in the gaps between the rows of plates, since their
 # capacitance stays in series with an off unit and eats into the reach. Rows alternate, so a gap
 # holds the straps of one bank only and no strap runs along the other bank's plates. Each plate
-# reaches its strap with a short Metal5 link.
+# reaches its strap with a short Metal5 link. Along a row the p and n sides of a bank take turns,
+# so each run's strap leaves for a bus at the left edge, in the centre gap or at the right edge,
+# whichever it reaches without passing a run of the bank's other side. A side split over two buses
+# has them joined above the array.
 STRAP_ABOVE = 4.85
 STRAP_BELOW = 0.75
+# bus of each run, by run index
+ROUTES = {"ip": {0: "L", 5: "C"}, "in": {3: "C", 6: "R"}, "qp": {1: "L", 7: "R"}, "qn": {2: "C", 4: "C"}}
+BUS_PITCH = 0.8
+JOIN_PITCH = 0.6
 PARK_TRACKS = {"I": 2.75, "Q": 1.4}
 G_TRACK = 4.05
 TRACK_PITCH = 0.55
 CAP_Y = 2.2
-PARK_BUS = 15.0
+PARK_BUS = 18.8
 
 
 def unit_cell():
@@ -342,19 +354,24 @@ def bank(cell, x0, y0):
     bottoms = [array_y + sum(heights[:i]) for i in range(len(heights))]
     array_top = bottoms[-1] + heights[-1]
 
-    # gate and join buses at the edges: I on the left, Q on the right
+    # gate and join buses: I's gates on the left, Q's on the right, the join buses at the edges and
+    # in the centre gap
     buses = {}
-    joined = ["d4", "d3", "d2"]
-    # the two banks' join buses sit apart, with the gate buses between them
-    names_left = ([("a", "I", g) for g in joined] + [("g", "I", g) for g in groups]
-                  + [("a", "Q", g) for g in joined])
+    joined = ["d4", "d3", "d2", "d1"]
+    centre = x0 + width / 2
     buses[("park", "I")] = x0 - PARK_BUS
     buses[("park", "Q")] = x0 + width + PARK_BUS
-    for i, key in enumerate(names_left):
-        buses[key] = x0 - 6.2 - 0.6 * i
-        kind, bank_name, group = key
-        mirror = ("g", "Q", group) if kind == "g" else ("b", bank_name, group)
-        buses[mirror] = x0 + width + 6.2 + 0.6 * i
+    left = ([("a", "I", g, "L") for g in joined] + [("g", "I", g) for g in groups]
+            + [("a", "Q", g, "L") for g in joined])
+    right = ([("b", "I", g, "R") for g in joined] + [("g", "Q", g) for g in groups]
+             + [("a", "Q", g, "R") for g in joined])
+    middle = ([("b", "I", g, "C") for g in joined] + [("b", "Q", g, "C") for g in joined]
+              + [("a", "I", g, "C") for g in joined])
+    for i, (key_left, key_right) in enumerate(zip(left, right)):
+        buses[key_left] = x0 - 6.2 - BUS_PITCH * i
+        buses[key_right] = x0 + width + 6.2 + BUS_PITCH * i
+    for i, key in enumerate(middle):
+        buses[key] = centre + 0.6 * (i - (len(middle) - 1) / 2)
     bus_span = {}
 
     def use_bus(key, y):
@@ -387,79 +404,75 @@ def bank(cell, x0, y0):
             bus = x0 - PARK_BUS if bank_name == "I" else x0 + width + PARK_BUS
             via(cell, "M3", bus, y + level)
             use_bus(("park", bank_name), y + level)
-        # which group each I slot holds; Q holds the same group in the neighbouring slot
-        slot_groups = MIXED if name == "mixed" else [name] * 4
+        # which group each unit holds, in column order on each side of each bank
+        slots = {}
+        for net in TANK:
+            columns = [column for column in range(16) if COLUMNS[column] == net]
+            groups_here = MIXED[net] if name == "mixed" else [name] * 4
+            slots.update(zip(columns, groups_here))
         g_tracks = {}
-        for bank_name, columns in (("I", [0, 1, 6, 7]), ("Q", [2, 3, 4, 5])):
-            for k, column in enumerate(columns):
-                group = slot_groups[k]
-                key = (bank_name, group)
-                if key not in g_tracks:
+        for bank_name in ("I", "Q"):
+            for column in range(16):
+                key = (bank_name, slots[column])
+                if COLUMNS[column][0] == bank_name.lower() and key not in g_tracks:
                     g_tracks[key] = y + G_TRACK + TRACK_PITCH * len(g_tracks)
-        for bank_name, columns in (("I", [0, 1, 6, 7]), ("Q", [2, 3, 4, 5])):
+        for bank_name in ("I", "Q"):
             above = ((index - 1) % 2 == 0) == (bank_name == "I")
             a_y = y + (STRAP_ABOVE if above else STRAP_BELOW)
             park_y = y + PARK_TRACKS[bank_name]
             segments = {}
-            for k, column in enumerate(columns):
-                group = slot_groups[k]
+            for column in range(16):
+                net = COLUMNS[column]
+                if net[0] != bank_name.lower():
+                    continue
+                group = slots[column]
                 g_y = g_tracks[(bank_name, group)]
-                for mirrored, col in ((False, column), (True, 15 - column)):
-                    x = column_x(col)
-                    riser_a = x + (COLUMN - 1.92 if mirrored else 1.92)
-                    riser_g = x + (COLUMN - 1.2 if mirrored else 1.2)
-                    riser_p = x + (COLUMN - 0.62 if mirrored else 0.62)
-                    wire(cell, "M2", riser_p, y + 1.95, riser_p, park_y, 0.29)
-                    rect(cell, "V2", riser_p - 0.095, park_y - 0.095, riser_p + 0.095, park_y + 0.095)
-                    rect(cell, "M3", riser_p - 0.145, park_y - 0.145, riser_p + 0.145, park_y + 0.145)
-                    plate = x + (0.9 if mirrored else 2.7)
-                    wire(cell, "M2", riser_a, y + 1.15, riser_a, y + 1.95, 0.29)
-                    stack(cell, riser_a, y + 1.95, "M2", "M5")
-                    link = y + CAP_Y + UNIT_CAP + 0.6 if above else y + CAP_Y - 0.6
-                    rect(cell, "M5", riser_a - 0.25, min(link, a_y) - 0.1, riser_a + 0.25, max(link, a_y) + 0.1)
-                    wire(cell, "M2", riser_g, y + 1.15, riser_g, g_y, 0.29)
-                    rect(cell, "V2", riser_g - 0.095, g_y - 0.095, riser_g + 0.095, g_y + 0.095)
-                    rect(cell, "M3", riser_g - 0.145, g_y - 0.145, riser_g + 0.145, g_y + 0.145)
-                    side_key = ("b" if mirrored else "a", bank_name, group)
-                    low, high = segments.get(side_key, (1e9, -1e9))
-                    segments[side_key] = (min(low, riser_a, plate), max(high, riser_a, plate))
-                    gk = ("g", bank_name, group)
-                    low, high = segments.get(gk, (1e9, -1e9))
-                    segments[gk] = (min(low, riser_g), max(high, riser_g))
+                mirrored = column >= 8
+                x = column_x(column)
+                riser_a = x + (COLUMN - 1.92 if mirrored else 1.92)
+                riser_g = x + (COLUMN - 1.2 if mirrored else 1.2)
+                riser_p = x + (COLUMN - 0.62 if mirrored else 0.62)
+                wire(cell, "M2", riser_p, y + 1.95, riser_p, park_y, 0.29)
+                rect(cell, "V2", riser_p - 0.095, park_y - 0.095, riser_p + 0.095, park_y + 0.095)
+                rect(cell, "M3", riser_p - 0.145, park_y - 0.145, riser_p + 0.145, park_y + 0.145)
+                plate = x + (0.9 if mirrored else 2.7)
+                wire(cell, "M2", riser_a, y + 1.15, riser_a, y + 1.95, 0.29)
+                stack(cell, riser_a, y + 1.95, "M2", "M5")
+                link = y + CAP_Y + UNIT_CAP + 0.6 if above else y + CAP_Y - 0.6
+                rect(cell, "M5", riser_a - 0.25, min(link, a_y) - 0.1, riser_a + 0.25, max(link, a_y) + 0.1)
+                wire(cell, "M2", riser_g, y + 1.15, riser_g, g_y, 0.29)
+                rect(cell, "V2", riser_g - 0.095, g_y - 0.095, riser_g + 0.095, g_y + 0.095)
+                rect(cell, "M3", riser_g - 0.145, g_y - 0.145, riser_g + 0.145, g_y + 0.145)
+                side_name = "a" if net.endswith("p") else "b"
+                place_name = ROUTES[net][column // 2] if group in joined else None
+                side_key = (side_name, bank_name, group, place_name)
+                low, high = segments.get(side_key, (1e9, -1e9))
+                segments[side_key] = (min(low, riser_a, plate), max(high, riser_a, plate))
+                gk = ("g", bank_name, group)
+                low, high = segments.get(gk, (1e9, -1e9))
+                segments[gk] = (min(low, riser_g), max(high, riser_g))
             for key, (low, high) in segments.items():
-                kind, bank_name_, group = key
-                track_y = g_tracks[(bank_name_, group)] if kind == "g" else a_y
+                track_y = g_tracks[(bank_name, key[2])] if key[0] == "g" else a_y
                 if key in buses:
                     low, high = min(low, buses[key]), max(high, buses[key])
-                    via(cell, "M3" if kind == "g" else "M4", buses[key], track_y)
+                    via(cell, "M3" if key[0] == "g" else "M4", buses[key], track_y)
                     use_bus(key, track_y)
-                wire(cell, "M3" if kind == "g" else "M5", low, track_y, high, track_y, 0.2)
+                wire(cell, "M3" if key[0] == "g" else "M5", low, track_y, high, track_y, 0.2)
     # substrate ties: both edges and the centre line
     for x in (x0 - 5.6, x0 + 8 * COLUMN + CENTRE_GAP / 2 - 0.5, x0 + width + 4.6):
         tap(cell, "ptap1", x, array_y, 1, array_top - array_y)
 
-    # tank stripes over the columns, joined below the array on TopMetal2
-    bars = {"ip": bottoms[0] - 7.0, "qp": bottoms[0] - 2.0, "in": bottoms[0] - 7.0, "qn": bottoms[0] - 2.0}
+    # tank stripes over the columns, each run of two joined below the array and taken down on TopMetal2
+    bar_y = bottoms[0] - 2.0
+    drops = []
     for column in range(16):
         x = column_x(column)
-        net = ("i" if HALF_COLUMNS[column % 8 if column < 8 else 15 - column] == "I" else "q") + ("p" if column < 8 else "n")
-        # every stripe runs down to the lower bar, so I and Q stripes are equally long and each
-        # crosses the other bank's bar once
-        rect(cell, "TM1", x + 0.98, min(bars.values()) - 1.0, x + 2.62, array_top)
-        rect(cell, "TM1", x + 0.8, bars[net] - 1.0, x + 2.8, bars[net] + 1.0)
-        rect(cell, "TV2", x + 1.35, bars[net] - 0.45, x + 2.25, bars[net] + 0.45)
-        neighbour = column + 1
-        if column not in (7, 15) and HALF_COLUMNS[column % 8] == HALF_COLUMNS[neighbour % 8]:
-            rect(cell, "TM1", x + 2.8, bars[net] - 1.0, column_x(neighbour) + 0.8, bars[net] + 1.0)
-    # the Q bars reach past the I bars, where their straps can leave downwards
-    for net, y in bars.items():
-        low, high = (column_x(0), column_x(7)) if net.endswith("p") else (column_x(8), column_x(15))
-        reach = 7.0 if net.startswith("q") else 0.0
-        if net.endswith("p"):
-            low -= reach
-        else:
-            high += reach
-        rect(cell, "TM2", low + 0.8, y - 1.5, high + 2.8, y + 1.5)
+        rect(cell, "TM1", x + 0.98, bar_y - 1.0, x + 2.62, array_top)
+        if column % 2 == 0:
+            centre_x = x + COLUMN
+            rect(cell, "TM1", x + 0.98, bar_y - 1.0, x + COLUMN + 2.62, bar_y + 1.0)
+            rect(cell, "TV2", centre_x - 0.45, bar_y - 0.45, centre_x + 0.45, bar_y + 0.45)
+            drops.append((COLUMNS[column], centre_x, bar_y))
 
     # drivers, outside the buses so that each gate line steps down without a crossing
     drivers = {}
@@ -569,10 +582,21 @@ def bank(cell, x0, y0):
         wire(cell, "M2", x, tracks["vss"], x, array_y + 0.5, 0.3)
         stack(cell, x, array_y + 0.5, "M1", "M2")
         stack(cell, x, tracks["vss"], "M2", "M4")
+    # joins of the sides split over two buses, above the array
+    for k, (side_name, bank_name, group, first, second) in enumerate(
+            [(side_name, bank_name, group, first, second)
+             for side_name, bank_name, first, second in (("a", "I", "L", "C"), ("b", "I", "C", "R"), ("a", "Q", "L", "R"))
+             for group in joined]):
+        level = array_top + 1.0 + JOIN_PITCH * k
+        ends = [buses[(side_name, bank_name, group, place_name)] for place_name in (first, second)]
+        wire(cell, "M5", ends[0], level, ends[1], level, 0.2)
+        for place_name, end in zip((first, second), ends):
+            via(cell, "M4", end, level)
+            use_bus((side_name, bank_name, group, place_name), level)
     # bus verticals
     for key, (low, high) in bus_span.items():
         wire(cell, "M4", buses[key], low, buses[key], high, 0.2)
-    return {"tracks": tracks, "drivers": drivers, "row_ends": row_ends, "vdd_track": vdd_track, "bars": bars,
+    return {"tracks": tracks, "drivers": drivers, "row_ends": row_ends, "vdd_track": vdd_track, "drops": drops,
             "top": array_top, "bottom": bottoms[0], "column_x": column_x, "width": width,
             "driver_y": driver_y}
 
@@ -593,7 +617,7 @@ class Channel:
             self.y[net], self.width[net] = y, width
             gap = 0.6 if max(width, following[1]) > 0.4 else 0.35
             if net in TANK or following[0] in TANK:
-                gap = TANK_GAP
+                gap = TANK_GAPS.get((net, following[0]), TANK_GAP)
             y -= width / 2 + gap
         self.bottom = y
 
@@ -698,6 +722,9 @@ def cap_row(cell, xc, y, caps, gap=1.6):
 
 TANK = ("ip", "in", "qp", "qn")
 TANK_GAP = 1.6
+# Tank I's tracks lie above tank Q's, so only in and qp neighbour across the tanks. Their wider gap
+# sets that coupling to about cancel the small in-phase remainder from the bank and the core.
+TANK_GAPS = {("in", "qp"): 4.0}
 
 
 def swap(net):
@@ -718,10 +745,10 @@ def core(cell, xc, top):
                                       ("CcQ1", CORE_CC, "bpQ", "qn"), ("CcI1", CORE_CC, "bpI", "in"),
                                       ("CtIQ1", CPL_TAP, "ip", "b1IQ"), ("CsIQ1", CPL_SHUNT, "b1IQ", "vss"),
                                       ("CtQI2", CPL_TAP, "qn", "b2QI"), ("CsQI2", CPL_SHUNT, "b2QI", "vss")])
-    # Tank tracks on top, spaced out, I and Q alternating so that no tank's own two nodes lie side
-    # by side. Each tank node takes four stubs from above and four from below, so every tank node
-    # sees the same stub length and crossings.
-    upper = Channel(cell, cap_y - 5.5, [("ip", 2.0), ("qp", 2.0), ("in", 2.0), ("qn", 2.0),
+    # Tank tracks on top, each tank's two nodes side by side and the tanks further apart. Each tank
+    # node takes four stubs from above and four from below, so every tank node sees the same stub
+    # length and crossings.
+    upper = Channel(cell, cap_y - 5.5, [("ip", 2.0), ("in", 2.0), ("qp", 2.0), ("qn", 2.0),
                                         ("vss", 0.3), ("b2QI", 0.3), ("b1QI", 0.3), ("b1IQ", 0.3),
                                         ("b2IQ", 0.3), ("bpQ", 0.3), ("bnQ", 0.3), ("bpI", 0.3), ("bnI", 0.3)])
     for pins, plus, minus, tank in caps:
@@ -875,14 +902,11 @@ def main():
             tap(top, "ptap1", -SPINE - 0.4 if side < 0 else 0, y - 0.4, SPINE + 0.4, 0.8)
             stack(top, side * SPINE, y, "M1", "M3")
 
-    # tank nodes from the bank's bars down to the core's tracks on TopMetal2
-    for net, bar in info["bars"].items():
-        left = net.endswith("p")
-        if net.startswith("q"):
-            x = bank_x - 4.0 if left else -bank_x + 4.0
-        else:
-            x = bank_x + 1.8 if left else -bank_x - 1.8
-        wire(top, "TM2", x, bar, x, upper.y[net], 2.5)
+    # Tank nodes from the bank's runs down to the core's tracks on TopMetal2. Every drop runs down to
+    # the lowest tank track, so all are equally long and cross the same tracks.
+    lowest = min(upper.y[net] for net in TANK)
+    for net, x, bar in info["drops"]:
+        wire(top, "TM2", x, bar, x, lowest, 2.5)
         stack(top, x, upper.y[net], "M4", "TM2")
         upper.extend(net, x)
     # the four tank tracks all run the same length

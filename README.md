@@ -108,15 +108,20 @@ and the swing, phase and supply current agree in both halves of that window.
 qcore is drawn by `layout/qcore.py` from the kit's PCells (`make layout`, picture by
 `make layout-png`). The npn row holds the eight devices of both cores and both coupling pairs in
 mirrored order about the centre line, the tails and switches are mirrored below them, and the two
-banks share their rows, I and Q holding the same group in every row in I I Q Q | Q Q I I
-columns with the n side mirroring the p side. Dummy caps fill the top and bottom rows of the
-bank. The four tank tracks run on Metal4, 2 um wide and equally long, with equal crossings.
-The centroid is not complete: the two half-step units sit one column apart, the dummies are rows
-only, and the TopMetal2 straps down to the tank tracks differ in length (37 to 53 um).
+banks share their rows, I and Q holding the same group in every row. The bank's tank columns run
+in pairs, ip ip qp qp qn qn in in | qn qn ip ip in in qp qp, so each tank node has one neighbour
+of each node of the other tank and the coupling between the tanks cancels differentially, and
+every group spreads over all four pairs of its bank. Each pair's switched-node strap runs on
+Metal5 to a bus at an array edge or in the centre gap, one track per bank in each gap between
+rows. Dummy caps fill the top and bottom rows of the bank. Each pair drops to the tank tracks on
+one TopMetal2 strap of the same length. The four tank tracks run on Metal4 in the order ip, in,
+qp, qn, 2 um wide and equally long, with equal crossings. The centroid is not complete: the two
+half-step units sit one column apart and the dummies are rows only.
 
 `signoff run signoff/qcore.toml` gives zero DRC errors, an LVS match and a C-only extraction,
-and its planted fault (a trim sub-unit without its Via1) fails LVS. qcore is 187.3 x 226.3 um,
-42,386 um2 (signoff's `qcore.area_um2`), with 2,443 fF of extracted wiring capacitance. The
+and its planted fault (the trim sub-unit cell without its Via1) fails LVS. qcore is
+187.3 x 228.7 um, 42,836 um2 (signoff's `qcore.area_um2`), with 2,648 fF of extracted wiring
+capacitance. The
 extraction that the whole-circuit benches run is Magic's netlist with the drawn array's parallel
 sub-units merged back into devices with m (`make extract`, `scripts/merge_parallel.py`), which
 keeps every wiring capacitor and moved the cal figures at slow_cold by under 0.002 degrees and
@@ -127,10 +132,13 @@ so in the mismatch samples a merged tail or switch takes one length draw for all
 That overstates the length mismatch of the merged coupling and core tails by the square root
 of their sub-unit count (threshold and mobility mismatch do scale with m).
 
-Two things of the drawn core hurt. The tanks couple to each other through about 29 fF between
-ip and qp (the bank's TopMetal1 stripes side by side), which shifts the untrimmed lead by about
-9 degrees and leaves the swings of I and Q about 20% apart. The trim removes the shift, but it
-uses up about 2% of the bank's reach in one direction.
+The extracted coupling between the tanks is 13 to 16 fF for each pair of nodes, and
+C(ip,qp) + C(in,qn) - C(ip,qn) - C(in,qp) is -1.0 fF (it was +46.9 fF with I I Q Q | Q Q I I
+columns). The four tank nodes carry 122.0 to 124.2 fF of wiring each. On the core bench at
+midscale (extracted, untrimmed) the lead is 88.0 degrees at tt and the swings of I and Q are
+0.6% apart, against 99.3 degrees and 14% with the earlier columns. The regrouped buses cost
+reach: trim_reach is 2.62% at fast_hot against the 2.5% row, and the step from 01111 to 10000
+is 2.39 fF against a 1.67 fF LSB.
 
 ## Design notes
 
