@@ -51,16 +51,26 @@ XMrwp vbw vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.04p ps=25.36u
 XMrwn vbw vbw xsw vss sg13_lv_nmos w=19.84u l=0.13u ng=4 as=5.059p ad=3.373p ps=31.8u pd=21.2u
 XRrw xsw xswsw vss rppd w=2u l=28.8u b=0
 XMrwsw xswsw pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-* Power-down parks vbw at vdet, 0.3 V below its working level. The switches then stay inverted
-* with their channels at 0 V, which balances the linear pair turning off. Each tank moves by at
-* most 1.5 fF differential and the two tanks together to within 0.2 fF (make detector-cin,
-* schematic). Parking at idet, nearer the working level, moved each input by 5 to 7 fF.
-XMrwpd vbw pd vdet vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+* Power-down parks vbw at idet, within about 5 mV of its working level at tt, so little tap
+* charge moves and wake-up is quick. The switches are held off from their channel side instead.
+XMrwpd vbw pd idet vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
 XCvbw vbw vss cap_cmim w=8u l=8u
 
+* switch channels lifted to vdd in power-down
+* With the channels at 0 V, the switches stayed strongly inverted for tens of ns after
+* power-down, since the taps discharge into vbw through 6k. Each tank then lost about 65 uS more
+* than with the detector running (slow_cold, 0.9 Vpp), and the swing fell by 2.5% at cal_done.
+* Lifted to vdd, every switch is off within a few ns, whatever its gate does. The fold-node
+* pull-ups are minimum size, since every fF on the fold node costs gain.
+XMupa spa pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMuna sna pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMupb spb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMunb snb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMurp rawp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMurn rawn pdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * output loads
-* Power-down opens the supply path, and the cross-coupled pair and the switches then pull the
-* outputs to vss.
+* Power-down opens the supply path, and the outputs rise to vdd with the switch channels.
 * wide so its drop stays near 20 mV at 0.6 mA
 XMSsw vsrc pd vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
 * Each load is a fixed part on vbp and a smaller part under common-mode control, so the loop
@@ -83,13 +93,14 @@ XMxn rawn rawp xsn vss sg13_lv_nmos w=8u l=0.4u ng=2 as=2.72p ad=1.36p ps=17.36u
 XRxd xsp xsn vss rppd w=0.5u l=46u b=0
 * Any mismatch between the two tails reaches the output as a plain offset, so they are long
 * and large (20 um2 each).
-XMxtp xsp vdet vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
-XMxtn xsn vdet vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XMxtp xtp vdet vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+XMxtn xtn vdet vss vss sg13_lv_nmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+* drain-side switches, open in power-down, so the tails keep the mirror's source voltage
+XMxswp xsp pdb xtp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMxswn xsn pdb xtn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * cell a: switching port ip/in, linear port qp/qn
 * Inputs are coupled through cap_cmim taps because the tanks sit at vdd.
-* In power-down the switch gates sit at vdet and every channel node falls to 0 V, so the
-* switches stay inverted while the linear pair turns off, and the two changes largely cancel.
 * 123 fF, linear port
 XClap qp lpa cap_cmim w=9u l=9u
 XClan qn lna cap_cmim w=9u l=9u
@@ -112,8 +123,14 @@ XMta ta vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=6.8p ad=5.1p ps=42.72u pd=
 XMlap spa lpa ta vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
 XMlan sna lna ta vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
 * 200 uA sinks, equal to the tail so no switch pair runs dry, l=1u for a high fold-node impedance
-XMkap spa vdet vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
-XMkan sna vdet vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+* The sinks' gate line vsk follows vdet through a pass switch and falls to vss in power-down,
+* so the lifted fold nodes draw nothing. A switch in the sink's drain or source cost gain or
+* current: its capacitance on the fold node took the gain to 0.90 V/rad at tt (8 um), and its
+* drop moved the sink current enough to rail the common-mode loop at fast_hot (3 um).
+XMskp vdet pdb vsk vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMskd vsk pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkap spa vsk vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XMkan sna vsk vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 * 1.6 um2 for the switching-pair offset, at minimum length for sharp switching at the weak swing
 XMsa1 rawp wpa spa vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13.08u pd=26.16u
 XMsa2 rawn wna spa vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13.08u pd=26.16u
@@ -134,8 +151,8 @@ XRwbn wnb vbw vss rppd w=0.5u l=11.5u b=0
 XMtb tb vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=6.8p ad=5.1p ps=42.72u pd=32.04u
 XMlbp spb lpb tb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
 XMlbn snb lnb tb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
-XMkbp spb vdet vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
-XMkbn snb vdet vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XMkbp spb vsk vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+XMkbn snb vsk vss vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 XMsb1 rawp wpb spb vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13.08u pd=26.16u
 XMsb2 rawn wnb spb vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13.08u pd=26.16u
 XMsb3 rawp wnb snb vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13.08u pd=26.16u

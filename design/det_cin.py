@@ -40,6 +40,7 @@ Vmqn tqn qn 0
 Vpd pd 0 {pdlevel*vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
 Rclk clk_src clk 50
+.include {detector}
 Xdet ip in qp qn detp detn pd idet vdd 0 quad_detector
 Xcmp detp detn clk pd cmp vdd 0 comparator
 .control
@@ -58,15 +59,21 @@ def fundamental(time, values, start, stop):
 
 
 def capacitances(folder):
+    """Capacitance of each input in fF, and each tank's differential capacitance (fF) and
+    conductance (uS), the latter counting what the other tank couples in."""
     table = numpy.loadtxt(folder / "inputs.txt")
     time = table[:, 0]
     start, stop = 4e-9, 6e-9
-    result = {}
+    voltages, currents, result = {}, {}, {}
     for index, node in enumerate(NODES):
-        voltage = fundamental(time, table[:, 4 * index + 1], start, stop)
-        current = fundamental(time, table[:, 4 * index + 3], start, stop)
-        admittance = current / voltage
+        voltages[node] = fundamental(time, table[:, 4 * index + 1], start, stop)
+        currents[node] = fundamental(time, table[:, 4 * index + 3], start, stop)
+        admittance = currents[node] / voltages[node]
         result[node] = admittance.imag / (2 * numpy.pi * FREQUENCY) * 1e15
+    for tank, (plus, minus) in (("I", ("ip", "in")), ("Q", ("qp", "qn"))):
+        admittance = (currents[plus] - currents[minus]) / 2 / (voltages[plus] - voltages[minus])
+        result[f"c{tank}"] = admittance.imag / (2 * numpy.pi * FREQUENCY) * 1e15
+        result[f"g{tank}"] = admittance.real * 1e6
     return result
 
 
@@ -76,7 +83,7 @@ def one_run(args, corner, vpp, state):
     deck = folder.parent / "cin.sp"
     result = subprocess.run([sys.executable, str(NGRUN), "--corner", corner,
                              "--param", f"amp={vpp / 4}", "--param", f"pdlevel={1 if state == 'off' else 0}",
-                             "--cells", "bias,quad_detector,comparator", str(deck), str(folder / "run")],
+                             "--cells", "bias,comparator", str(deck), str(folder / "run")],
                             capture_output=True, text=True)
     if result.returncode:
         return (corner, vpp, state), None
@@ -86,14 +93,18 @@ def one_run(args, corner, vpp, state):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", default="tt,slow_cold,fast_hot")
+    parser.add_argument("--detector", default=str(ROOT / "cells/quad_detector.sp"),
+                        help="detector netlist, for trying a variant on a copy")
+    parser.add_argument("--swings", default="0.6,1.2", help="tank swings in Vpp")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--runs", default=str(ROOT / "build/design/detector_cin"))
     args = parser.parse_args()
     args.runs = pathlib.Path(args.runs)
     args.runs.mkdir(parents=True, exist_ok=True)
-    (args.runs / "cin.sp").write_text(DECK)
+    (args.runs / "cin.sp").write_text(DECK.replace("{detector}", str(pathlib.Path(args.detector).resolve())))
 
-    cases = list(itertools.product(args.corners.split(","), (0.6, 1.2), ("on", "off")))
+    swings = [float(item) for item in args.swings.split(",")]
+    cases = list(itertools.product(args.corners.split(","), swings, ("on", "off")))
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(lambda case: one_run(args, *case), cases))
 
@@ -101,7 +112,8 @@ def main():
     print(f"{'corner':<10} {'Vpp':>4} {'node':<4} {'on fF':>7} {'off fF':>7} {'change fF':>9}")
     worst = 0.0
     worst_differential = 0.0
-    for corner, vpp in itertools.product(args.corners.split(","), (0.6, 1.2)):
+    worst_conductance = 0.0
+    for corner, vpp in itertools.product(args.corners.split(","), swings):
         on, off = results[(corner, vpp, "on")], results[(corner, vpp, "off")]
         if on is None or off is None:
             print(f"{corner:<10} {vpp:>4} failed")
@@ -117,8 +129,14 @@ def main():
         worst_differential = max(worst_differential, abs(tank_i), abs(tank_q))
         print(f"{corner:<10} {vpp:>4} differential change: tank I {tank_i:.3f} fF, tank Q {tank_q:.3f} fF, "
               f"I minus Q {tank_i - tank_q:.3f} fF")
+        for tank in "IQ":
+            change = off[f"g{tank}"] - on[f"g{tank}"]
+            worst_conductance = max(worst_conductance, abs(change))
+            print(f"{corner:<10} {vpp:>4} tank {tank}: {on[f'c{tank}']:.2f} to {off[f'c{tank}']:.2f} fF, "
+                  f"{on[f'g{tank}']:.1f} to {off[f'g{tank}']:.1f} uS ({change:+.1f} uS)")
     print(f"worst_change_per_node_ff = {worst:.3f}")
     print(f"worst_differential_change_ff = {worst_differential:.3f}")
+    print(f"worst_conductance_change_us = {worst_conductance:.2f}")
     print(f"failed = {len(failed)}")
     return 1 if failed else 0
 

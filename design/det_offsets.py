@@ -77,6 +77,24 @@ end
 """
 
 
+# Instances of quad_detector by group, for runs with the mismatch confined to one group. Every
+# other kit device in the detector, the bias and the comparator gets mm_ok=0.
+GROUPS = {
+    "reference": r"XMdiode|XMfeed|XMpref|XMpup|XRlad|XMinv|XMr[lw]|XRr[lw]|XCdiode|XCpark|XCv",
+    "taps": r"XC[lw][ab]|XRd[ab]|XRl[ab]|XRw[ab]",
+    "tails": r"XMt[ab]\b",
+    "linear": r"XMl[ab]",
+    "sinks": r"XMk",
+    "switches": r"XMs[ab]",
+    "loads": r"XMS",
+    "sense": r"XRL",
+    "cross": r"XMx[pn]|XRxd",
+    "cross_tails": r"XMxt",
+    "filter": r"XCr|XRf|XCf",
+    "cmfb": r"XMo|XMrfsw|XRrf|XRz|XCctl",
+}
+
+
 def figures(text):
     return {name: float(value) for name, value in
             re.findall(r"^([a-z_0-9]+) = (-?[0-9.eE+-]+)\s*$", text, re.M)}
@@ -89,21 +107,53 @@ def run(args, deck, folder, *extra):
     return result.returncode, figures(result.stdout)
 
 
+def confined_deck(folder, group, detector):
+    """Detector bench on copies of the cells where only the group's devices carry mismatch."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pattern = re.compile(GROUPS[group])
+    copies = {}
+    for cell in ("bias", "comparator", "quad_detector"):
+        lines = []
+        source = detector if cell == "quad_detector" else ROOT / "cells" / f"{cell}.sp"
+        for line in source.read_text().splitlines():
+            name = line.split()[0] if line.strip() else ""
+            if name.startswith("X") and not (cell == "quad_detector" and pattern.match(name)) \
+                    and re.search(r"sg13_lv_|rppd|cap_cmim", line):
+                line += " mm_ok=0"
+            lines.append(line)
+        copies[cell] = folder / f"{cell}.sp"
+        copies[cell].write_text("\n".join(lines) + "\n")
+    bench = (ROOT / "benches/detector.sp").read_text()
+    bench = bench.replace(".include $ROOT/cells/quad_detector.sp",
+                          "".join(f".include {path}\n" for path in copies.values()).rstrip())
+    deck = folder / "detector.sp"
+    deck.write_text(bench)
+    return deck
+
+
 def one_seed(args, seed):
-    folder = args.runs / f"{args.corner}_{seed}"
-    code, detector = run(args, ROOT / "benches/detector.sp", folder / "detector", seed,
-                         "--param", "phi1=90", "--param", "phi2=95")
+    folder = args.runs / f"{args.corner}_{args.group or 'all'}_{seed}"
+    if args.group:
+        deck = confined_deck(folder, args.group, args.detector)
+        code, detector = run(args, deck, folder / "detector", seed, "--cells", "tank_inductor",
+                             "--param", "phi1=90", "--param", "phi2=95")
+    else:
+        code, detector = run(args, ROOT / "benches/detector.sp", folder / "detector", seed,
+                             "--cells", "bias,comparator", "--param", "phi1=90", "--param", "phi2=95")
     if code or not {"gain_v_per_rad", "vout_diff_phi1_mv", "vout_cm"} <= detector.keys():
         return seed, None
+    gain = detector["gain_v_per_rad"]
+    detector_deg = -detector["vout_diff_phi1_mv"] * 1e-3 / gain * 180 / math.pi
+    if args.group:
+        return seed, dict(gain=gain, detector_deg=detector_deg, comparator_deg=0.0, threshold_mv=0.0,
+                          total_deg=detector_deg)
     deck = folder / "comparator.sp"
     deck.write_text(COMPARATOR_DECK)
     code, comparator = run(args, deck, folder / "comparator", seed,
                            "--cells", "comparator", "--param", f"vcm={detector['vout_cm']:.4f}")
     if code or "threshold_mv" not in comparator:
         return seed, None
-    gain = detector["gain_v_per_rad"]
     # the decision flips where the detector output reaches the comparator threshold
-    detector_deg = -detector["vout_diff_phi1_mv"] * 1e-3 / gain * 180 / math.pi
     comparator_deg = comparator["threshold_mv"] * 1e-3 / gain * 180 / math.pi
     return seed, dict(gain=gain, detector_deg=detector_deg, comparator_deg=comparator_deg,
                       threshold_mv=comparator["threshold_mv"], total_deg=detector_deg + comparator_deg)
@@ -115,8 +165,13 @@ def main():
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--runs", default=str(ROOT / "build/design/offsets"))
+    parser.add_argument("--detector", default=str(ROOT / "cells/quad_detector.sp"),
+                        help="detector netlist for the confined runs, for trying a variant on a copy")
+    parser.add_argument("--group", choices=sorted(GROUPS),
+                        help="confine the mismatch to one group of detector devices")
     args = parser.parse_args()
     args.runs = pathlib.Path(args.runs)
+    args.detector = pathlib.Path(args.detector).resolve()
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(lambda seed: one_seed(args, seed), range(1, args.seeds + 1)))
@@ -132,6 +187,7 @@ def main():
     good = [item for item in results.values() if item]
     failed = len(results) - len(good)
     print(f"corner = {args.corner}")
+    print(f"group = {args.group or 'all'}")
     print(f"seeds = {len(results)}")
     print(f"failed = {failed}")
     if len(good) < 2:
