@@ -251,3 +251,30 @@ margin resistor brought Vbc under 0.4 V once the tail margin fell to 30 mV or le
 tail reference went from 1/12.7 to 1/11.8 and the margin resistor from 4.6 to 3.9 um. Vbc is now
 0.379 V at worst, every tail keeps at least 47 mV over its saturation voltage, and the swing
 fell by 7 to 9% (0.748 Vpp at slow_cold). Both crossings are now project rows from fast_hot.
+
+Swing fell at the detector's power-down
+---------------------------------------
+The weaker swing fell by 2.1 to 2.5% at cal_done. The powered-down state was not the cause, but
+the way there: the eight 600 fF taps discharge into vbw through their 6k resistors for tens of
+ns, so the switch gates stayed near 0.8 to 0.94 V while the sinks pulled the channels to 0 V.
+The strongly inverted switches behind the taps loaded tank I with 251 uS against 184 uS with the
+detector on (slow_cold, 0.9 Vpp). ``make detector-cin`` reads the off state from an operating
+point and did not see it. Parking vbw at other levels traded conductance against capacitance
+and left the cal at 2.49%. In power-down small pmos now lift the fold nodes and the load nodes to
+vdd, the sinks lose their gate line (vsk) and the cross pair's tails open at the drain. A switch
+in each sink's drain cost gain (0.90 V/rad at tt for 8 um) or railed the common-mode loop at
+fast_hot (3 um), and a shared source switch cut the sink current by a tenth, so the sinks are
+cut at the gate, where a pass switch carries no DC. The swing change is now 0.21% at slow_cold.
+
+Detector offset traced to the switch pairs
+------------------------------------------
+With mismatch confined to one device group (``make offset-groups``, 10 seeds at tt), the switch
+pairs give 2.42 degrees sigma and every other group 0.5 or less. A threshold mismatch shifts a
+pair's duty cycle, and the pair's 94 uA of DC current turns that into about 2.4 uA of output
+offset, 2.1 degrees at 64 uA/rad. The kit draws length mismatch (2 nm) once per instance, so at
+0.13 um it adds 2.1 mV per switch to the 3.1 mV of threshold mismatch. Three attempts on the
+sizing: sinks at 150 uA with the loads rescaled (1.70 degrees, but the common-mode loop railed at
+the fast corners and crossings and the gain fell to 0.91 to 0.96 V/rad there), the same with
+0.2 um switches (1.35 degrees, but more loss and input capacitance in power-down), and sinks at
+130 uA (the switch pairs ran dry). None was kept. Chopping the switching port would cancel the
+offset, but it needs the logic to tell the detector which of a bit's two cycles it is in.
