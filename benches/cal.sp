@@ -2,9 +2,9 @@ cal: berquadcal calibrating from enable, with the logic co-simulated
 .include $ROOT/benches/harness.inc
 .include $ROOT/cells/qcore.sp
 .include $ROOT/cells/berquadcal.sp
-* Trapezoidal steps of at most 5 ps hold the frequency within 0.1% of gear at 2 ps and reltol
-* 1e-4. Gear at 5 ps moved it by 0.5%, from its numerical damping. abstol of 1 nA, far under
-* every working branch current, saves about 6% of the Newton iterations.
+* Trapezoidal steps of at most 4.5 ps hold the frequency within 0.07% of gear at 2 ps and reltol
+* 1e-4 (5 ps gave 0.10%). Gear at 5 ps moved it by 0.5%, from its numerical damping. abstol of
+* 1 nA, far under every working branch current, saves about 6% of the Newton iterations.
 .option method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
 .param asym=0 logic=0
 
@@ -89,7 +89,7 @@ save v(ip) v(in) v(qp) v(qn) v(en) v(pd) v(hs) v(cal_done) v(d4) v(d3) v(d2) v(d
 * breakpoints go with it. Holding it to the end moved the calibrated phase by under 0.001
 * degrees and the frequency by 0.01% at slow_cold.
 stop when time > 12n
-tran 5p 130n 0 5p
+tran 4.5p 130n 0 4.5p
 alter @IkickI[trrandom] = [ 2 1 0 0 0 ]
 alter @IkickQ[trrandom] = [ 2 1 0 0 0 ]
 delete all

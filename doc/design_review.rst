@@ -110,13 +110,13 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
    * - 15
      - A calibration run took 460 CPU-seconds at slow_cold and 31 CPU-minutes beside seven others on a slower machine, over the bench's time-out, so CI failed there.
      - serious
-     - The kick holds each draw for 100 ps (each draw was a breakpoint that restarted the step every 10 ps), trapezoidal steps of at most 5 ps, the record ends once the held state is read, and the drawn array's parallel sub-units are merged back into devices with m in the netlist that the benches run.
+     - The kick holds each draw for 100 ps (each draw was a breakpoint that restarted the step every 10 ps) and stops after start-up, trapezoidal steps of at most 4.5 ps, abstol 1 nA, the record ends once the held state is read, and the drawn array's parallel sub-units (either way round) are merged back into devices with m in the netlist that the benches run.
      - CPU ratios in the README; ``cal`` bench ``minutes``
    * - 16
      - Detector power-down shares charge with the reference node that sets every tail, so the swing falls by 10 to 20% after cal_done and is still recovering when the figures are read.
      - serious
      - The bias sources 50 uA into the detector's own diode, and the detector parks its nodes from its own references. The cal post script fails a run whose held state still moves.
-     - rows ``swing_powerdown`` (listed as unmet, see the pending list) and the ``held_*_drift`` checks of every cal run
+     - rows ``swing_powerdown`` and the ``held_*_drift`` checks of every cal run. The swing still fell by 2.5% until the switch channels were lifted to vdd in power-down (``doc/failures.rst``).
    * - 17
      - The cal bench starts from the logic's pre-reset state (pd and the code at 0 V), so the bias settles for 40 ns after enable.
      - serious
@@ -130,13 +130,13 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
    * - 19
      - vbase sits one resistor drop under vdd, so the core base-collector junctions reach about 0.6 V forward at fast_hot.
      - serious
-     - vbase is a diode npn13G2 on a replica tail with its margin resistor, and the core tail is about 1.9 mA.
-     - row ``vbc_forward`` at every corner
+     - vbase is a diode npn13G2 on a replica tail with its margin resistor, and the core tail comes from a 1/11.8 reference (1.46 mA at tt).
+     - rows ``vbc_forward`` at every corner, ``vbc_forward_cold_high`` and ``vbc_forward_hot_low`` at the fast crossings
    * - 20
      - Offsets after the detector's switches are missing from the error budget.
      - serious
-     - Loads, cross-coupled pair and comparator were resized, and ``make offsets`` runs the detector with the comparator at 30 seeds. It still reads about four times the budget.
-     - ``make offsets``; listed as unmet (``detector_offset``)
+     - Loads, cross-coupled pair and comparator were resized, and ``make offsets`` runs the detector with the comparator at 30 seeds. It still reads about four times the budget, most of it from the switch pairs' duty error (``make offset-groups``).
+     - ``make offsets``, ``make offset-groups``; listed as unmet (``detector_offset``)
    * - 21
      - The forced wrong rotation gives way at 19 and 17 ns at the hot crossings, after the 16 ns window.
      - serious
@@ -145,7 +145,7 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
    * - 22
      - The detector gain at ss, 1.14 V, 105 C is 0.59 V/rad.
      - serious
-     - Larger taps and switches, longer sinks and a degenerated cross-coupled load raise it to 1.15 V/rad there. The fast hot crossings still give 0.88 to 0.90 V/rad.
+     - Larger taps and switches, longer sinks and a degenerated cross-coupled load raise it to 1.15 V/rad there. The fast hot crossings still give 0.87 to 0.88 V/rad.
      - row ``detector_gain_hot``; listed as unmet at the crossings (``detector_gain_crossings``)
    * - 23
      - Off trim units swing their switch nodes up to 1.47 V at fast_hot.
@@ -155,7 +155,7 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
    * - 24
      - The detector's input capacitance was shown only at small signal.
      - moderate
-     - ``make detector-cin`` measures the fundamental of each input current at 0.6 and 1.2 Vpp, on and off. It changes by up to 4 fF per node at fast_hot, with I and Q within 0.21 fF of each other.
+     - ``make detector-cin`` measures the fundamental of each input current at 0.6 and 1.2 Vpp, on and off. In power-down the switch channels now rise to vdd, and it changes by up to 2.6 fF per node (tt and slow_cold, 0.9 Vpp), with I and Q within 0.24 fF of each other.
      - ``make detector-cin``; listed as unmet (``detector_input_cap``)
    * - 25
      - The core bench drives d3 to d0 and hs from ideal sources.

@@ -156,23 +156,29 @@ tt and slow_cold and reads the input phase at which the decision flips:
 
 By hand, at 1 sigma and tt (64 uA/rad into 23 kohm differential), the terms are the fixed pmos
 loads 0.49 deg, the controlled loads 0.16, the cross-coupled pair 0.2, its tails 0.45, the
-switching pairs (Vos/A) 0.55 and the comparator 0.17, 0.9 degrees in root sum square. That is
-half of what the seeds show, and the rest is not explained yet. The offset is about four times
-its budget and stands in `signoff/pending`.
+switching pairs (Vos/A) 0.55 and the comparator 0.17. The seeds show twice that in all. With
+mismatch confined to one group at a time (`make offset-groups`, 10 seeds at tt, detector alone)
+the switching pairs give 2.42 degrees and every other group 0.5 or less. The hand estimate took
+the pairs' offset over the switching amplitude, but a pair's threshold mismatch shifts its duty
+cycle, and its 94 uA of DC current then gives about 2.4 uA at the output, 2.1 degrees. The kit
+also draws the 2 nm length mismatch once per device, which at 0.13 um adds 2.1 mV to each
+switch's 3.1 mV of threshold mismatch. The offset is about four times its budget and stands in
+`signoff/pending` as `detector_offset`, with the attempts in `doc/failures.rst`. The rows after
+calibration hold with it, since the budget's other terms are smaller than planned.
 
 ### Crossings
 
 The shortest bench of each block was run once outside CI at the crossings that the
 specification's ranges allow (`python3 design/ngrun.py --corner NAME ...`, on the schematic).
-The detector bench (`benches/detector.sp`) gave:
+The detector bench (`benches/detector.sp`, with the power-down rework of eda923c) gave:
 
-| Crossing | Gain (V/rad) | CM phase margin (deg) | Step left 4 ns after it |
+| Crossing | Gain (V/rad) | CM phase margin (deg) | Step left at the first decision |
 |---|---|---|---|
-| slow_hot_low (ss, 1.14 V, 105 C) | 1.15 | 92.5 | 10% |
-| fast_hot_low (ff, 1.14 V, 105 C) | 0.88 | 74.6 | 5% |
-| slow_bcs_passives (ss, bcs res and cap, 1.14 V, -20 C) | 4.36 | 78.0 | 56% |
-| fast_wcs_passives (ff, wcs res and cap, 1.26 V, 105 C) | 0.90 | 71.1 | 4% |
-| fast_cold_high (ff, 1.26 V, -20 C) | 2.01 | 69.7 | 15% |
+| slow_hot_low (ss, 1.14 V, 105 C) | 1.140 | 99.6 | 10% |
+| fast_hot_low (ff, 1.14 V, 105 C) | 0.868 | 76.3 | 5% |
+| slow_bcs_passives (ss, bcs res and cap, 1.14 V, -20 C) | 4.354 | 88.7 | 54% |
+| fast_wcs_passives (ff, wcs res and cap, 1.26 V, 105 C) | 0.883 | 71.6 | 4% |
+| fast_cold_high (ff, 1.26 V, -20 C) | 1.965 | 69.7 | 14% |
 
 The gain misses 1 V/rad at both fast hot crossings, and near latch at the slow cold ones the
 detector settles slowly. Both are listed in `signoff/pending`. The slow hot crossing is the
