@@ -824,3 +824,37 @@ can be mended in the bias.
 
 Not run at the crossings: the calibration, mismatch, the detector with the new bias (its branch
 is unchanged), and the trim codes on the extraction.
+
+Detector power-down
+-------------------
+
+``make detector-load CORNER=C`` runs the core with the detector held on and then powered down
+(``design/detector_load.sp``, schematic) and prints the weaker swing in each state. The whole
+calibration is the final judge, since the taps take tens of ns to discharge after power-down
+and a short deck can read the state before they have. With the switch channels lifted to vdd
+and the sinks cut at their gate line, the cal bench (``signoff sim signoff/berquadcal.toml cal
+--corner C --at asym=A``, extracted qcore) gave these swing changes across the power-down:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before the rework
+     - After
+   * - slow_cold, +2% on I
+     - 2.49%
+     - 0.21%
+   * - tt, +2% on I
+     - not run
+     - 1.08%
+   * - tt, -2% on I, three samples
+     - not run
+     - 0.92 to 1.19%
+
+The sign-off run of a777ba6 gives 0.66 to 1.69% over every corner and sample (worst fast_hot).
+A transient probe on tank I at slow_cold and 0.9 Vpp read 184 uS of loading with the detector on
+and 251 uS after power-down before the rework, and 21 uS less than on after it. ``make
+offset-groups`` confines the mismatch to one device group at a time (10 seeds, tt, detector
+alone) and gave, in degrees at 1 sigma: switches 2.42, loads 0.50, cross-pair tails 0.21, taps
+0.17, tails 0.15, cross pair 0.14, sinks 0.13, linear pair 0.10, with about 0.08 as the floor of
+the method.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that the
+Each entry is a failure met while designing, with its cause and the fix that the
 design now carries.
 
 Wrong rotation stayed stable
