@@ -842,7 +842,7 @@ and the sinks cut at their gate line, the cal bench (``signoff sim signoff/berqu
      - Before the rework
      - After
    * - slow_cold, +2% on I
-     - 2.49%
+     - 2.55% (sign-off of cf0509d)
      - 0.21%
    * - tt, +2% on I
      - not run
