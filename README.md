@@ -272,3 +272,8 @@ The whole `signoff run signoff/berquadcal.toml` on a777ba6 took 7 minutes 16 sec
 and 3,111 CPU-seconds of user time with its runs beside each other, 4.7 first-cut cal runs
 against the budget of 8. Each bench's `minutes` keeps more than 2.5 times its slowest run in
 that sign-off (cal 190 s against 20 minutes, core 56 s against 5, detector 32 s against 3).
+
+The whole `.ci/run`, in a fresh clone of b56c321 with an empty HOME and CI=true, passed in
+6 minutes 31 seconds on the same 8-core machine and used 2,626 CPU-seconds of user time, 4.0
+first-cut cal runs, build and tests included. On a 2-core machine 2.5 times slower that is an
+estimated 55 minutes, inside the 120-minute limit but over the 30 minutes that CI aims at.
