@@ -169,7 +169,11 @@ def main():
                         help="detector netlist for the confined runs, for trying a variant on a copy")
     parser.add_argument("--group", choices=sorted(GROUPS),
                         help="confine the mismatch to one group of detector devices")
+    parser.add_argument("--list-groups", action="store_true", help="print the group names and stop")
     args = parser.parse_args()
+    if args.list_groups:
+        print(" ".join(GROUPS))
+        return 0
     args.runs = pathlib.Path(args.runs)
     args.detector = pathlib.Path(args.detector).resolve()
 

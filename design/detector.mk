@@ -2,7 +2,6 @@
 
 OFFSET_SEEDS ?= 30
 GROUP_SEEDS ?= 10
-OFFSET_GROUPS := switches linear sinks tails taps loads cross cross_tails cmfb reference sense filter
 
 .PHONY: offsets offset-groups detector-cin detector-load
 
@@ -12,7 +11,8 @@ offsets:
 
 # mismatch in one device group at a time, detector alone, at tt
 offset-groups:
-	for group in $(OFFSET_GROUPS); do \
+	groups=$$($(PYTHON) design/det_offsets.py --list-groups) || exit 1; \
+	for group in $$groups; do \
 	    $(PYTHON) design/det_offsets.py --corner tt --seeds $(GROUP_SEEDS) --jobs $(JOBS) --group $$group \
 	        --runs $(RUNS)/offset_groups || exit 1; \
 	done

@@ -19,11 +19,14 @@ class NetlistError(ValueError):
     """An extracted netlist that cannot be merged."""
 
 
-def _value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+CAPACITANCE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+JUNCTION_SCALE = {"p": 1e-12, "u": 1e-6}
+
+
+def _value(text, quantity, scale):
+    match = re.fullmatch(rf"([-+0-9.eE]+)([{''.join(scale)}]?)", text)
     if not match:
-        raise NetlistError(f"unreadable capacitance {text!r}")
+        raise NetlistError(f"unreadable {quantity} {text!r}")
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
@@ -33,7 +36,7 @@ def _mos(nets, params):
     for field in params:
         key, _, value = field.partition("=")
         if key.lower() in JUNCTIONS:
-            junctions[key.lower()] = _length(value)
+            junctions[key.lower()] = _value(value, "junction value", JUNCTION_SCALE)
         else:
             rest.append(field)
     if len(junctions) not in (0, len(JUNCTIONS)):
@@ -43,14 +46,6 @@ def _mos(nets, params):
         drain, source = source, drain
         junctions = {SWAPPED[key]: value for key, value in junctions.items()}
     return (drain, gate, source, bulk), tuple(rest), junctions
-
-
-def _length(text):
-    scale = {"p": 1e-12, "u": 1e-6}
-    match = re.fullmatch(r"([-+0-9.eE]+)([pu]?)", text)
-    if not match:
-        raise NetlistError(f"unreadable junction value {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def merge(lines, heating=()):
@@ -96,7 +91,7 @@ def merge(lines, heating=()):
             if key not in caps:
                 caps[key] = [name, 0.0]
                 out.append(("cap", key))
-            caps[key][1] += _value(fields[3])
+            caps[key][1] += _value(fields[3], "capacitance", CAPACITANCE_SCALE)
         else:
             out.append(("line", line))
     text = []
