@@ -119,7 +119,7 @@ one TopMetal2 strap of the same length. The four tank tracks run on Metal4 in th
 qp, qn, 2 um wide and equally long, with equal crossings. The centroid is not complete: the two
 half-step units sit one column apart and the dummies are rows only.
 
-`signoff run signoff/qcore.toml` gives zero DRC errors, an LVS match and a C-only extraction,
+`signoff run signoff/qcore.toml` on d2d0e88 gives zero DRC errors, an LVS match and a C-only extraction,
 and its planted fault (the trim sub-unit cell without its Via1) fails LVS. qcore is
 187.3 x 228.7 um, 42,836 um2 (signoff's `qcore.area_um2`), with 2,648 fF of extracted wiring
 capacitance. The
@@ -133,13 +133,14 @@ so in the mismatch samples a merged tail or switch takes one length draw for all
 That overstates the length mismatch of the merged coupling and core tails by the square root
 of their sub-unit count (threshold and mobility mismatch do scale with m).
 
-The extracted coupling between the tanks is 13 to 16 fF for each pair of nodes, and
+In that commit's extraction (`make extract`) the coupling between the tanks is 13 to 16 fF for each pair of nodes, and
 C(ip,qp) + C(in,qn) - C(ip,qn) - C(in,qp) is -1.0 fF (it was +46.9 fF with I I Q Q | Q Q I I
 columns). The four tank nodes carry 122.0 to 124.2 fF of wiring each. On the core bench at
-midscale (extracted, untrimmed) the lead is 88.0 degrees at tt and the swings of I and Q are
-0.6% apart, against 99.3 degrees and 14% with the earlier columns. The regrouped buses cost
-reach: trim_reach is 2.62% at fast_hot against the 2.5% row, and the step from 01111 to 10000
-is 2.39 fF against a 1.67 fF LSB.
+midscale (extracted, untrimmed, run with the bias of f4900d0 before its last change) the lead is
+88.0 degrees at tt and the swings of I and Q are 0.6% apart, against 99.3 degrees and 14% with
+the earlier columns. The regrouped buses cost
+reach: trim_reach is 2.62% at fast_hot against the 2.5% row (the same qcore sign-off), and the
+step from 01111 to 10000 is 2.39 fF against a 1.67 fF LSB (trim bank on the extraction, tt).
 
 ## Design notes
 
@@ -158,7 +159,8 @@ tt and slow_cold and reads the input phase at which the decision flips (schemati
 By hand, at 1 sigma and tt (64 uA/rad into 23 kohm differential), the terms are the fixed pmos
 loads 0.49 deg, the controlled loads 0.16, the cross-coupled pair 0.2, its tails 0.45, the
 switching pairs (Vos/A) 0.55 and the comparator 0.17. The seeds show twice that in all. With
-mismatch confined to one group at a time (`make offset-groups`, 10 seeds at tt, detector alone)
+mismatch confined to one group at a time (`make offset-groups`, 10 seeds at tt, detector alone,
+schematic, run during the power-down rework, which left the switch pairs as they are)
 the switching pairs give 2.42 degrees and every other group 0.5 or less. The hand estimate took
 the pairs' offset over the switching amplitude, but a pair's threshold mismatch shifts its duty
 cycle, and its 94 uA of DC current then gives about 2.4 uA at the output, 2.1 degrees. The kit
@@ -219,7 +221,7 @@ make test        # the measurement, netlist and logic tests (pytest)
 ```
 
 `make typical` draws and extracts qcore first, then runs one calibration at tt with +2% on tank I
-(`--samples 0`, no mismatch). The same run at slow_cold took 204.5 CPU-seconds (3 minutes
+(`--samples 0`, no mismatch). The same run at slow_cold on a777ba6 took 204.5 CPU-seconds (3 minutes
 27 seconds of one core) on the machine where it was timed, and tt costs about the same.
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice
