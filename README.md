@@ -140,7 +140,8 @@ midscale (extracted, untrimmed, run with the bias of f4900d0 before its last cha
 88.0 degrees at tt and the swings of I and Q are 0.6% apart, against 99.3 degrees and 14% with
 the earlier columns. The regrouped buses cost
 reach: trim_reach is 2.62% at fast_hot against the 2.5% row (the same qcore sign-off), and the
-step from 01111 to 10000 is 2.39 fF against a 1.67 fF LSB (trim bank on the extraction, tt).
+step from 01111 to 10000 is 2.39 fF against a 1.67 fF LSB (a one-off deck on the extraction
+at tt, not committed).
 
 ## Design notes
 
