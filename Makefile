@@ -10,7 +10,7 @@ include rtl/logic.mk
 include layout/layout.mk
 include design/detector.mk
 
-.PHONY: all deps build test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
+.PHONY: all deps build model model-card test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
         detector-bench seeds wrong-rotation clean
 
 all: build
@@ -20,7 +20,21 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-build: logic
+build: logic model
+
+# the Verilog-A model of the amplitude and phase equations
+model: build/model/qvco.osdi
+
+build/model/qvco.osdi: model/qvco.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# The logic bench's card comes from the model bench at tt with no asymmetry. It is committed, so
+# this is run only when a block or the model changes.
+model-card: build
+	signoff sim $(CONFIG) model --corner tt --at asym=0 --out build/model/card > /dev/null
+	$(PYTHON) scripts/model_card.py build/model/card/spec/model/tt_asym_0.0/qvco_corner.inc \
+	    benches/qvco_tt.inc
 
 test: deps build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

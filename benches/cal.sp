@@ -8,12 +8,6 @@ cal: berquadcal calibrating from enable, with the logic co-simulated
 .option method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
 .param asym=0 logic=0
 
-* differential tank capacitance at midscale (design/tank_ac.sp at tt), and the side of a
-* cap_cmim that adds |asym| of it, from C = 1.5 fF/um2 area plus 0.04 fF/um edge
-.param ctank=0.666p
-.param casym={abs(asym)*ctank}
-.param side={(-0.1067 + sqrt(0.01138 + 4*casym/1.5e-15))/2*1u}
-
 Vdd vdd 0 {vdd}
 
 * clock, reset and enable through their source impedances

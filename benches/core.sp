@@ -4,7 +4,7 @@ core: berquadcal started from rest at midscale with the detector powered down
 .include $ROOT/cells/berquadcal.sp
 * integration as in the cal bench, where its accuracy is shown
 .option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
-.param ten=1n force=0
+.param ten=1n force=0 asym=0
 
 Vdd vdd 0 {vdd}
 
@@ -30,6 +30,13 @@ Rpd pd_src pd 50
 
 Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
 Xcmpload cmp vddb 0 cmos_load
+
+* test asymmetry, off unless asym is set
+.if (asym > 0)
+XCasym ip in cap_cmim w={side} l={side}
+.elseif (asym < 0)
+XCasym qp qn cap_cmim w={side} l={side}
+.endif
 
 * wrong-rotation case, off unless force is set
 * 1 mA at 5 GHz with Q leading I, from 0.2 ns to 5 ns after en, then released

@@ -11,6 +11,12 @@ Vbench vddb 0 {vdd}
 XbufI ip in vddb 0 buffer_load
 XbufQ qp qn vddb 0 buffer_load
 
+* differential tank capacitance at midscale (design/tank_ac.sp at tt), and the side of a
+* cap_cmim that adds |asym| of it, from C = 1.5 fF/um2 area plus 0.04 fF/um edge
+.param ctank=0.666p
+.param casym={abs(asym)*ctank}
+.param side={(-0.1067 + sqrt(0.01138 + 4*casym/1.5e-15))/2*1u}
+
 * start-up kick
 * Independent seeded draws across each tank, white to 50 GHz. The bench sets their size from the
 * density that .noise finds across the tank before enable, with these sources as its inputs.

@@ -28,7 +28,7 @@ class Columns(dict):
         raise WaveformError(f"{self.source}: no column {name!r} (has {', '.join(self)})")
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = pathlib.Path(path)
     try:
@@ -43,8 +43,8 @@ def read_wrdata(path):
 
     # Header
     names = lines[0][1]
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first column is {names[0]!r}, not 'time'")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first column is {names[0]!r}, not {scale!r}")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated column names (set wr_singlescale)")
     rows = lines[1:]

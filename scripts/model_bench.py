@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Model bench: the Verilog-A model's parameters from block benches, against the transistors."""
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import waveform  # noqa: E402
+
+BENCHES = ROOT / "benches" / "model"
+OSDI = ROOT / "build" / "model" / "qvco.osdi"
+
+# Differential peak drive of the pair benches, V. The coupled amplitude must fall inside.
+AMPLITUDES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+DRIVE_NS = 3.0
+DRIVE_CYCLES = 8
+STEADY_NS = 10.0
+MODEL_STEADY_NS = 20.0
+DEFAULT_ASYM = 0.02
+BOLTZMANN = 1.380649e-23
+
+
+class BenchError(RuntimeError):
+    """A block run that failed or gave nothing to measure."""
+
+
+# runs
+
+def deck_text(template, params=None):
+    """Title line, the corner's header and netlist, then the template's body."""
+    lines = (BENCHES / template).read_text().splitlines(keepends=True)
+    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    body = body.replace("\n.end\n", "\n" + overrides + ".end\n")
+    return lines[0] + f".include {header}\n.include {netlist}\n" + body
+
+
+def run(name, text, work, control=None):
+    """Run one deck in its own folder and return that folder."""
+    folder = work / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if control:
+        text = text.replace(".control\n", ".control\n" + "".join(f"{line}\n" for line in control), 1)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    log_text = (folder / "run.log").read_text()
+    failed = ("simulation(s) aborted" in log_text or "timestep too small" in log_text
+              or re.search(r"^Error", log_text, re.MULTILINE))
+    if result.returncode or failed:
+        raise BenchError(f"{name}: ngspice failed, see {folder / 'run.log'}")
+    return folder
+
+
+# measurements
+
+def first_harmonic(t, v, freq, cycles):
+    """Complex amplitude at freq over the last whole cycles of a record."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    period = 1.0 / freq
+    if cycles < 1 or t[-1] - t[0] < cycles * period * (1 - 1e-9):
+        raise BenchError(f"record of {t[-1] - t[0]:.3g} s is shorter than {cycles} cycles")
+    grid = np.linspace(t[-1] - cycles * period, t[-1], 64 * cycles, endpoint=False)
+    samples = np.interp(grid, t, v)
+    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid))
+
+
+def resonance(freq, g, b):
+    """Natural frequency, conductance and capacitance where the susceptance crosses zero."""
+    freq, g, b = (np.asarray(x, dtype=float) for x in (freq, g, b))
+    rising = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if len(rising) != 1:
+        raise BenchError(f"susceptance crosses zero upwards {len(rising)} times, not once")
+    k = rising[0]
+    share = -b[k] / (b[k + 1] - b[k])
+    f0 = freq[k] + share * (freq[k + 1] - freq[k])
+    # B = w C - 1/(w L), so dB/dw is 2 C at the natural frequency
+    slope = (b[k + 1] - b[k]) / (2 * math.pi * (freq[k + 1] - freq[k]))
+    return {"f0": f0, "g": g[k] + share * (g[k + 1] - g[k]), "c": slope / 2}
+
+
+def compression(amplitudes, values, at):
+    """Value and third-order compression mu = (g - G(at))/G(at) of G(A) = g - (3/4) beta A^2."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    nearest = np.sort(np.argsort(np.abs(amplitudes - at))[:4])
+    slope, intercept = np.polyfit(amplitudes[nearest] ** 2, values[nearest], 1)
+    value = intercept + slope * at * at
+    if value <= 0:
+        raise BenchError(f"first-harmonic value {value:.4g} at {at:.3f} V is not positive")
+    return value, -slope * at * at / value
+
+
+def crossing(amplitudes, net):
+    """Amplitude where a falling net conductance crosses zero."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    net = np.asarray(net, dtype=float)
+    falling = np.nonzero((net[:-1] > 0) & (net[1:] <= 0))[0]
+    if len(falling) != 1:
+        raise BenchError(f"net conductance crosses zero {len(falling)} times in "
+                         f"{amplitudes[0]:.2f} to {amplitudes[-1]:.2f} V, not once")
+    k = falling[0]
+    return amplitudes[k] + net[k] / (net[k] - net[k + 1]) * (amplitudes[k + 1] - amplitudes[k])
+
+
+# block benches
+
+def tank(work, asym):
+    folder = run("tank", deck_text("tank.sp", {"asym": asym}), work)
+    found = {}
+    for side in ("i", "q"):
+        record = waveform.read_wrdata(folder / f"tank_{side}.txt", scale="frequency")
+        found[side] = resonance(record["frequency"], record["g"], record["b"])
+    return found
+
+
+def pair_admittances(work, template, name, freq, currents):
+    """First-harmonic differential currents over drive voltage, on and off, at each amplitude."""
+    control = [f"set amplitudes = ( {' '.join(f'{a:g}' for a in AMPLITUDES)} )",
+               f"set stop = {DRIVE_NS:g}n"]
+    result = {}
+    for state, enable in (("on", 1), ("off", 0)):
+        folder = run(f"{name}_{state}", deck_text(template, {"freq": freq, "enable": enable}),
+                     work, control)
+        rows = []
+        for level in AMPLITUDES:
+            record = waveform.read_wrdata(folder / f"{name}_{level:g}")
+            t = record["time"]
+            drive = first_harmonic(t, record["vp"] - record["vn"], freq, DRIVE_CYCLES)
+            rows.append([first_harmonic(t, (record[p] - record[n]) / 2, freq, DRIVE_CYCLES) / drive
+                         for p, n in currents])
+        result[state] = np.array(rows)
+    return result
+
+
+def parameters(work, asym):
+    """Model card values at this corner, from the tank, core pair and coupling pair benches."""
+    tanks = tank(work, asym)
+    f0 = 0.5 * (tanks["i"]["f0"] + tanks["q"]["f0"])
+    core = pair_admittances(work, "core_pair.sp", "core", f0, [("ip", "in")])
+    coupling = pair_admittances(work, "coupling_pair.sp", "coupling", f0,
+                                [("op", "on"), ("ip", "in")])
+    w0 = 2 * math.pi * f0
+
+    # Enabling a pair changes its admittance from what the tank bench saw with it off.
+    core_change = core["on"][:, 0] - core["off"][:, 0]
+    input_change = coupling["on"][:, 1] - coupling["off"][:, 1]
+    transfer = coupling["on"][:, 0]
+    loss = 0.5 * (tanks["i"]["g"] + tanks["q"]["g"]) + input_change.real
+    gain = -core_change.real
+    coupling_gain = np.abs(transfer) * np.sin(np.angle(transfer))
+
+    a_hat = crossing(AMPLITUDES, gain + coupling_gain - loss)
+    g_l = float(np.interp(a_hat, AMPLITUDES, loss))
+    g_core, mu_core = compression(AMPLITUDES, gain, a_hat)
+    gmc, mu_c = compression(AMPLITUDES, np.abs(transfer), a_hat)
+    phi_c = math.degrees(float(np.interp(a_hat, AMPLITUDES, np.unwrap(np.angle(transfer)))))
+
+    # the core's law through its value and slope at a_hat
+    mu_o = mu_core * g_core / g_l
+    if mu_o <= 0:
+        raise BenchError(f"the core's conductance does not fall with amplitude at {a_hat:.3f} V")
+
+    active = float(np.interp(a_hat, AMPLITUDES, (core_change + input_change).imag)) / w0
+    # one inductance for both tanks, and each capacitance set so that its tank keeps its own
+    # natural frequency, less the pairs' added susceptance
+    inductances = {s: 1 / ((2 * math.pi * tanks[s]["f0"]) ** 2 * tanks[s]["c"]) for s in "iq"}
+    inductance = 0.5 * (inductances["i"] + inductances["q"])
+    c_i = inductances["i"] * (tanks["i"]["c"] + active) / inductance
+    c_q = inductances["q"] * (tanks["q"]["c"] + active) / inductance
+    return {"l": inductance, "c_i": c_i, "c_q": c_q, "g_l": g_l, "g_core": g_core, "mu_o": mu_o,
+            "gmc": gmc, "mu_c": mu_c, "a_hat": a_hat, "phi_c": phi_c, "f0": f0}
+
+
+def model_card(values, name="qvco_corner"):
+    keys = ("l", "c_i", "c_q", "g_l", "g_core", "mu_o", "gmc", "mu_c", "a_hat", "phi_c")
+    return f".model {name} qvco " + " ".join(f"{key}={values[key]:.6g}" for key in keys)
+
+
+def model_error(work, values):
+    """Steady quadrature error of the Verilog-A model, degrees, and its two amplitudes."""
+    if not OSDI.exists():
+        raise BenchError(f"{OSDI} is missing (make model)")
+    lines = (BENCHES / "qvco.sp").read_text().splitlines(keepends=True)
+    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+    text = lines[0] + model_card(values) + "\n" + body
+    folder = run("qvco", text, work)
+    record = waveform.read_wrdata(folder / "qvco.txt")
+    t = record["time"]
+    window = t >= t[-1] - MODEL_STEADY_NS * 1e-9
+    error = record["error_deg"][window]
+    if np.ptp(error) > 0.01:
+        raise BenchError(f"the model's error still moves by {np.ptp(error):.3f} deg at the end")
+    return float(np.mean(error)), float(np.mean(record["v(amp_i)"][window])), \
+        float(np.mean(record["v(amp_q)"][window]))
+
+
+def transistor_error(work, asym):
+    """Steady quadrature error of the transistor core at midscale, degrees."""
+    lines = (ROOT / "benches" / "core.sp").read_text().splitlines(keepends=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
+    # the netlist holds the extracted qcore and the leaf cells, so the deck's copies go
+    body = "\n".join(line for line in body.split("\n")
+                     if not line.startswith(f".include {ROOT}/cells/qcore.sp"))
+    body = body.replace("\n.end\n", f"\n.param asym={asym}\n.end\n")
+    text = lines[0] + f".include {header}\n.include {netlist}\n" + body
+    folder = run("core", text, work)
+    record = waveform.read_wrdata(folder / "core.txt")
+    t = record["time"]
+    i = record["v(ip)"] - record["v(in)"]
+    q = record["v(qp)"] - record["v(qn)"]
+    t1 = t[-1]
+    t0 = t1 - STEADY_NS * 1e-9
+    lead = waveform.phase_lead_deg(t, i, q, t0, t1)
+    return lead - 90.0, waveform.swing_vpp(t, i, t0, t1) / 2, waveform.swing_vpp(t, q, t0, t1) / 2
+
+
+def logged(folder, name):
+    found = re.findall(rf"^{name} = (\S+)$", (folder / "run.log").read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{folder / 'run.log'}: {len(found)} lines {name}, not one")
+    return float(found[0])
+
+
+def resistor_noise_ratio(work, temp):
+    """Output noise of one rppd against 4kTR, which must be near 1."""
+    folder = run("rppd_noise", deck_text("rppd_noise.sp"), work)
+    resistance = logged(folder, "resistance")
+    density = logged(folder, "output_noise_density")
+    return density ** 2 / (4 * BOLTZMANN * (temp + 273.15) * resistance)
+
+
+def leeson(values, noise_current, offset):
+    """Single-sideband phase noise of the coupled pair, dBc/Hz, from the white noise across a tank.
+
+    The single oscillator's Leeson form i_n^2 w0^2 / (4 Q^2 G_L^2 A^2 wm^2) is lowered by the
+    mutual locking of the two tanks and raised by the AM-to-PM conversion, as in the noise
+    spectrum of the cross-coupled oscillator (its equation 23), with tan(psi) the quadrature part
+    of the coupling over the loss.
+    """
+    c = 0.5 * (values["c_i"] + values["c_q"])
+    w0 = 1 / math.sqrt(values["l"] * c)
+    g_l = values["g_l"]
+    quality = w0 * c / g_l
+    tan_psi = values["gmc"] * math.cos(math.radians(values["phi_c"])) / g_l
+    w1 = w0 - values["gmc"] * math.cos(math.radians(values["phi_c"])) / (2 * c)
+    conversion = 1 + (values["mu_c"] / values["mu_o"]) ** 2 * tan_psi ** 2
+    wm = 2 * math.pi * offset
+    ratio = (w1 ** 2 * noise_current ** 2 * conversion
+             / (2 * (4 * quality ** 2 + tan_psi ** 2) * values["a_hat"] ** 2 * g_l ** 2 * wm ** 2))
+    return 10 * math.log10(ratio)
+
+
+def noise_main(work):
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    values = parameters(work, 0.0)
+    ratio = resistor_noise_ratio(work, temp)
+    folder = run("noise", deck_text("noise.sp"), work, [f"set freq = {values['f0']:.6g}"])
+    density = logged(folder, "input_noise_density")
+    tank_only = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * values["g_l"])
+    print("note: phase noise is a Leeson estimate from .noise of the biased core at its operating "
+          "point and the tank loss, with the AM-to-PM factor of the amplitude and phase equations")
+    figures = {
+        "rppd_noise_ratio": ratio,
+        "noise_current_pa": density * 1e12,
+        "noise_factor": (density / tank_only) ** 2,
+        "mu_o": values["mu_o"],
+        "mu_c": values["mu_c"],
+        "pn_100khz_dbc": leeson(values, density, 1e5),
+        "pn_1mhz_dbc": leeson(values, density, 1e6),
+        "pn_10mhz_dbc": leeson(values, density, 1e7),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--asym", type=float,
+                        default=float(os.environ.get("SIGNOFF_ASYM", DEFAULT_ASYM)))
+    parser.add_argument("--noise", action="store_true", help="the phase-noise estimate")
+    args = parser.parse_args()
+    work = pathlib.Path(args.dir)
+    if args.noise:
+        try:
+            return noise_main(work)
+        except (BenchError, waveform.WaveformError, OSError) as error:
+            print(f"phase_noise: {error}", file=sys.stderr)
+            return 1
+    try:
+        values = parameters(work, args.asym)
+        (work / "qvco_corner.inc").write_text(model_card(values) + "\n")
+        model, amp_i, amp_q = model_error(work, values)
+        transistors, swing_i, swing_q = transistor_error(work, args.asym)
+    except (BenchError, waveform.WaveformError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    if transistors == 0:
+        print("model: the transistors' untrimmed error is exactly zero", file=sys.stderr)
+        return 1
+    agreement = 100 * abs(model - transistors) / abs(transistors)
+    figures = {
+        "g_l_ms": values["g_l"] * 1e3,
+        "g_core_ms": values["g_core"] * 1e3,
+        "mu_o": values["mu_o"],
+        "a_hat_v": values["a_hat"],
+        "gmc_ms": values["gmc"] * 1e3,
+        "mu_c": values["mu_c"],
+        "phi_c_deg": values["phi_c"],
+        "tank_q": 2 * math.pi * values["f0"] * values["c_q"] / values["g_l"],
+        "coupling_ratio": values["gmc"] / values["g_l"],
+        "model_amp_i_v": amp_i,
+        "model_amp_q_v": amp_q,
+        "transistor_amp_i_v": swing_i,
+        "transistor_amp_q_v": swing_q,
+        "model_error_deg": model,
+        "transistor_error_deg": transistors,
+        "agreement_pct": agreement,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
