@@ -9,8 +9,9 @@ RUNS := build/design
 include rtl/logic.mk
 include layout/layout.mk
 include design/detector.mk
+include design/sweep.mk
 
-.PHONY: all deps build model model-card test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
+.PHONY: all deps build model model-card datasheet-table test typical signoff trim-codes coupling-ac tank-ac comparator-bench \
         detector-bench seeds wrong-rotation clean
 
 all: build
@@ -35,6 +36,13 @@ model-card: build
 	signoff sim $(CONFIG) model --corner tt --at asym=0 --out build/model/card > /dev/null
 	$(PYTHON) scripts/model_card.py build/model/card/spec/model/tt_asym_0.0/qvco_corner.inc \
 	    benches/qvco_tt.inc
+
+# The datasheet's table of rows, from the values of a whole sign-off run. RUN names that run
+# (its commit), since the table says which run made it.
+datasheet-table:
+	@test -n "$(RUN)" || { echo "give RUN=<commit of the sign-off run>" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py build/signoff/berquadcal/spec/values.csv \
+	    doc/datasheet_rows.rst --run "$(RUN), signoff run signoff/berquadcal.toml"
 
 test: deps build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
