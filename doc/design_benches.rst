@@ -858,3 +858,75 @@ offset-groups`` confines the mismatch to one device group at a time (10 seeds, t
 alone) and gave, in degrees at 1 sigma: switches 2.42, loads 0.50, cross-pair tails 0.21, taps
 0.17, tails 0.15, cross pair 0.14, sinks 0.13, linear pair 0.10, with about 0.08 as the floor of
 the method.
+
+Model and phase noise at the crossings
+--------------------------------------
+
+``python3 design/model_crossings.py --bench model`` and ``--bench phase_noise`` run the sign-off's
+model and phase-noise benches (``scripts/model_bench.py``) at the five crossings, with the
+extracted qcore and the leaf schematics, on f75a15c. The model's parameters come
+from its own block benches at each crossing, and the transistor figure from the core bench at
+midscale with +2% on tank I.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - mu_o
+     - mu_c
+     - Gmc/G_L
+     - phi_c (deg)
+     - Model error (deg)
+     - Transistor error (deg)
+     - Agreement (%)
+     - Phase noise at 1 MHz (dBc/Hz)
+   * - slow_hot_low
+     - 0.321
+     - 0.231
+     - 0.478
+     - 34.0
+     - -9.74
+     - -10.09
+     - 3.5
+     - -106.2
+   * - fast_hot_low
+     - 0.271
+     - 0.284
+     - 0.502
+     - 36.2
+     - -8.91
+     - -10.61
+     - 16.0
+     - -107.3
+   * - fast_cold_high
+     - 0.307
+     - 0.376
+     - 0.526
+     - 38.9
+     - -9.21
+     - -10.17
+     - 9.4
+     - -107.7
+   * - slow_bcs_passives
+     - 0.428
+     - 0.347
+     - 0.510
+     - 36.4
+     - -10.46
+     - -10.31
+     - 1.5
+     - -106.6
+   * - fast_wcs_passives
+     - 0.383
+     - 0.342
+     - 0.506
+     - 36.7
+     - -9.87
+     - -9.75
+     - 1.2
+     - -108.5
+
+Every crossing stays inside the model's 25% and the -100 dBc/Hz of the phase-noise row. The
+phase-noise bench's mu_o and mu_c come from its own runs with no asymmetry, so they differ a
+little from the model bench's at +2%. The worst phase noise, -106.2 dBc/Hz, is at slow_hot_low,
+0.7 dB above slow_cold.

@@ -278,3 +278,52 @@ the fast corners and crossings and the gain fell to 0.91 to 0.96 V/rad there), t
 0.2 um switches (1.35 degrees, but more loss and input capacitance in power-down), and sinks at
 130 uA (the switch pairs ran dry). None was kept. Chopping the switching port would cancel the
 offset, but it needs the logic to tell the detector which of a bit's two cycles it is in.
+
+Model's core law fitted at the wrong amplitude
+----------------------------------------------
+The first model took the core's conductance in the reference paper's form, mu_o (1 - (A/alpha)^2),
+with a straight line in A^2 through the core pair's first harmonic near the coupled amplitude. At
+tt that gave mu_o = 0.046 and a free-running amplitude of 0.21 V, well under the coupled 0.54 V,
+because the coupling pairs' lead feeds the tanks in phase and the cores run past the point where
+they alone would settle. With a lossier tank the fitted mu_o went negative and the bench stopped.
+The model now states the core's law at the coupled amplitude, as its value g_core and the
+relaxation parameter mu_o = -(A/2 G_L) dGmo/dA there (0.31 at tt). The cubic is the same, and for
+a core that settles alone at that amplitude it is the paper's form again.
+
+Closed-form asymmetry check missed by 11%
+-----------------------------------------
+The model's steady error under a capacitor asymmetry was 11% under the closed form of the
+amplitude and phase equations at Q = 7 and a coupling strength of 0.8, and the miss grew with the
+coupling (4% at 0.3, 17% at 1.2). The closed form drops the ratio of the two tanks' capacitances
+from their phase slopes, which is an error of about zeta/Q. The test now runs at Q = 14 with zeta
+of 0.3 and 0.6, where that term is under 5%, and holds the model to 6%.
+
+Phase-noise fault too weak
+--------------------------
+A planted slip must push the phase-noise estimate past -100 dBc/Hz at every corner. The loss of
+the whole inductor written into each half (Q of 5) gave -99.84, -97.69 and -100.26 dBc/Hz at tt,
+slow_cold and fast_hot, so fast_hot still passed. Ten times the detector's tap damping resistors
+moved fast_hot by 0.3 dB. A wrong lead in the coupling pair cannot be planted, because the pair
+is inside the drawn qcore and the sign-off refuses an extraction that no longer matches its
+schematic. The fault kept is the bias's pmos copy for the core tail left at the unit width, which
+gave -97.50, -91.14 and -99.48 dBc/Hz.
+
+Flow left a spacing error at the ring
+-------------------------------------
+With pins on all four edges and 40% utilisation, detailed routing kept one Metal3 spacing error
+between clk and VDD near the core ring from its third to its fifteenth pass and cleared it only
+at the sixteenth (71 s of routing). Pins on the left and right edges route through the via stacks
+where the rails meet the ring. The pins are now on the top and bottom edges at 35% utilisation,
+and routing is clean at its fourth pass in 13 s. Both changes went in one run, so which one
+cleared it is not known.
+
+Kit cell models stop Icarus
+---------------------------
+The gate-level reset test stopped at compile with "sorry: ifnone with an edge-sensitive path is
+not supported", at 68 places in the kit's sg13g2_stdcell.v. Icarus does not simulate specify
+blocks anyway, so the test compiles a run-time copy with those lines removed.
+
+Verilator image name
+--------------------
+With only .sv sources, `ngspice vlnggen` wrote its image as a bare ".so", since it names the
+image after the first .v argument. The make rule renames it.
