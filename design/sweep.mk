@@ -1,0 +1,18 @@
+# asymmetry sweep of the model bench and the datasheet's plots
+
+PLOT_SPEC ?= build/signoff/berquadcal/spec
+# folders holding the phase_noise runs, by default those of the last sign-off
+NOISE_RUNS ?= $(PLOT_SPEC)
+
+.PHONY: plot-deps asymmetry-sweep plots
+
+plot-deps:
+	@$(PYTHON) -c "import numpy, matplotlib" 2> /dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
+
+# 26 model bench runs, about 80 CPU-s each, at most 3 at once
+asymmetry-sweep: plot-deps model
+	$(PYTHON) design/asymmetry_sweep.py --jobs 3 --out build/sweep
+
+plots: plot-deps
+	$(PYTHON) scripts/plots.py --spec $(PLOT_SPEC) $(addprefix --phase-noise ,$(NOISE_RUNS))
