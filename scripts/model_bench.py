@@ -18,9 +18,9 @@ BENCHES = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "qvco.osdi"
 
 # Differential peak drive of the pair benches, V. The coupled amplitude must fall inside.
-AMPLITUDES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
-DRIVE_NS = 3.0
-DRIVE_CYCLES = 8
+AMPLITUDES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+DRIVE_NS = 2.0
+DRIVE_CYCLES = 5
 STEADY_NS = 10.0
 MODEL_STEADY_NS = 20.0
 DEFAULT_ASYM = 0.02
@@ -93,15 +93,20 @@ def resonance(freq, g, b):
 
 
 def compression(amplitudes, values, at):
-    """Value and third-order compression mu = (g - G(at))/G(at) of G(A) = g - (3/4) beta A^2."""
+    """Value and third-order compression mu = (g - G(at))/G(at) of G(A) = g - (3/4) beta A^2.
+
+    The law is taken through the value and slope at `at` of a cubic fitted to every point, so
+    that it moves smoothly with the amplitude.
+    """
     amplitudes = np.asarray(amplitudes, dtype=float)
     values = np.asarray(values, dtype=float)
-    nearest = np.sort(np.argsort(np.abs(amplitudes - at))[:4])
-    slope, intercept = np.polyfit(amplitudes[nearest] ** 2, values[nearest], 1)
-    value = intercept + slope * at * at
+    if not amplitudes[0] <= at <= amplitudes[-1]:
+        raise BenchError(f"amplitude {at:.3f} V is outside the drive range")
+    fit = np.polynomial.Polynomial.fit(amplitudes, values, 3)
+    value = float(fit(at))
     if value <= 0:
         raise BenchError(f"first-harmonic value {value:.4g} at {at:.3f} V is not positive")
-    return value, -slope * at * at / value
+    return value, -0.5 * at * float(fit.deriv()(at)) / value
 
 
 def crossing(amplitudes, net):
@@ -118,6 +123,14 @@ def crossing(amplitudes, net):
 
 # block benches
 
+def logged(folder, name):
+    found = re.findall(rf"^{name} = (\S+)$", (folder / "run.log").read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{folder / 'run.log'}: {len(found)} lines {name}, not one")
+    return float(found[0])
+
+
+
 def tank(work, asym):
     folder = run("tank", deck_text("tank.sp", {"asym": asym}), work)
     found = {}
@@ -127,67 +140,96 @@ def tank(work, asym):
     return found
 
 
-def pair_admittances(work, template, name, freq, currents):
-    """First-harmonic differential currents over drive voltage, on and off, at each amplitude."""
+def drive(work, freq):
+    """First-harmonic currents of the drawn core per volt of one driven tank, tails on.
+
+    For each driven tank, the current drawn at that tank (its core and the pairs that load it)
+    and the current drawn at the other tank (the link from the driven tank), at each amplitude.
+    """
     control = [f"set amplitudes = ( {' '.join(f'{a:g}' for a in AMPLITUDES)} )",
                f"set stop = {DRIVE_NS:g}n"]
+    nodes = {"i": ("ip", "in"), "q": ("qp", "qn")}
     result = {}
-    for state, enable in (("on", 1), ("off", 0)):
-        folder = run(f"{name}_{state}", deck_text(template, {"freq": freq, "enable": enable}),
-                     work, control)
-        rows = []
+    for driven, other in (("i", "q"), ("q", "i")):
+        params = {"freq": freq, "drive_i": int(driven == "i"), "drive_q": int(driven == "q")}
+        folder = run(f"drive_{driven}", deck_text("qcore_drive.sp", params), work, control)
+        own, link = [], []
         for level in AMPLITUDES:
-            record = waveform.read_wrdata(folder / f"{name}_{level:g}")
+            record = waveform.read_wrdata(folder / f"qcore_{level:g}")
             t = record["time"]
-            drive = first_harmonic(t, record["vp"] - record["vn"], freq, DRIVE_CYCLES)
-            rows.append([first_harmonic(t, (record[p] - record[n]) / 2, freq, DRIVE_CYCLES) / drive
-                         for p, n in currents])
-        result[state] = np.array(rows)
+            (sp, sn), (op, on) = nodes[driven], nodes[other]
+            voltage = first_harmonic(t, record[f"v{sp}"] - record[f"v{sn}"], freq, DRIVE_CYCLES)
+            own.append(first_harmonic(t, (record[f"i{sp}"] - record[f"i{sn}"]) / 2, freq,
+                                      DRIVE_CYCLES) / voltage)
+            link.append(first_harmonic(t, (record[f"i{op}"] - record[f"i{on}"]) / 2, freq,
+                                       DRIVE_CYCLES) / voltage)
+        result[driven] = (np.array(own), np.array(link))
     return result
 
 
+def off_admittance(work, freq):
+    folder = run("qcore_off", deck_text("qcore_off.sp"), work, [f"set freq = {freq:.6g}"])
+    return {tank: complex(logged(folder, f"off_{tank}_g"), logged(folder, f"off_{tank}_b"))
+            for tank in ("i", "q")}
+
+
 def parameters(work, asym):
-    """Model card values at this corner, from the tank, core pair and coupling pair benches."""
+    """Model card values at this corner, from the tanks' admittance and the drawn core driven."""
     tanks = tank(work, asym)
     f0 = 0.5 * (tanks["i"]["f0"] + tanks["q"]["f0"])
-    core = pair_admittances(work, "core_pair.sp", "core", f0, [("ip", "in")])
-    coupling = pair_admittances(work, "coupling_pair.sp", "coupling", f0,
-                                [("op", "on"), ("ip", "in")])
     w0 = 2 * math.pi * f0
+    on = drive(work, f0)
+    off = off_admittance(work, f0)
 
-    # Enabling a pair changes its admittance from what the tank bench saw with it off.
-    core_change = core["on"][:, 0] - core["off"][:, 0]
-    input_change = coupling["on"][:, 1] - coupling["off"][:, 1]
-    transfer = coupling["on"][:, 0]
-    loss = 0.5 * (tanks["i"]["g"] + tanks["q"]["g"]) + input_change.real
-    gain = -core_change.real
-    coupling_gain = np.abs(transfer) * np.sin(np.angle(transfer))
+    # A link's current is drawn at its destination. The Q to I link is crossed, so the current
+    # that it injects into tank I is the drawn current of the I side with its sign kept, and the
+    # straight I to Q link injects the negative of what it draws.
+    links = {"qi": -on["q"][1], "iq": on["i"][1]}
+    values = {"f0": f0}
 
-    a_hat = crossing(AMPLITUDES, gain + coupling_gain - loss)
-    g_l = float(np.interp(a_hat, AMPLITUDES, loss))
-    g_core, mu_core = compression(AMPLITUDES, gain, a_hat)
-    gmc, mu_c = compression(AMPLITUDES, np.abs(transfer), a_hat)
-    phi_c = math.degrees(float(np.interp(a_hat, AMPLITUDES, np.unwrap(np.angle(transfer)))))
-
-    # the core's law through its value and slope at a_hat
-    mu_o = mu_core * g_core / g_l
-    if mu_o <= 0:
-        raise BenchError(f"the core's conductance does not fall with amplitude at {a_hat:.3f} V")
-
-    active = float(np.interp(a_hat, AMPLITUDES, (core_change + input_change).imag)) / w0
-    # one inductance for both tanks, and each capacitance set so that its tank keeps its own
-    # natural frequency, less the pairs' added susceptance
     inductances = {s: 1 / ((2 * math.pi * tanks[s]["f0"]) ** 2 * tanks[s]["c"]) for s in "iq"}
     inductance = 0.5 * (inductances["i"] + inductances["q"])
-    c_i = inductances["i"] * (tanks["i"]["c"] + active) / inductance
-    c_q = inductances["q"] * (tanks["q"]["c"] + active) / inductance
-    return {"l": inductance, "c_i": c_i, "c_q": c_q, "g_l": g_l, "g_core": g_core, "mu_o": mu_o,
-            "gmc": gmc, "mu_c": mu_c, "a_hat": a_hat, "phi_c": phi_c, "f0": f0}
+    values["l"] = inductance
+    for tank_name, feed_name in (("i", "qi"), ("q", "iq")):
+        # Enabling the core changes the tank's admittance from what the tank bench saw.
+        change = on[tank_name][0] - off[tank_name]
+        gain = -change.real
+        loss = tanks[tank_name]["g"]
+        feed = links[feed_name]
+        a_hat = crossing(AMPLITUDES, gain + np.abs(feed) * np.sin(np.angle(feed)) - loss)
+        g_core, mu_core = compression(AMPLITUDES, gain, a_hat)
+        # the core's law through its value and slope at a_hat
+        mu_o = mu_core * g_core / loss
+        if mu_o <= 0:
+            raise BenchError(f"core {tank_name.upper()}'s conductance does not fall with "
+                             f"amplitude at {a_hat:.3f} V")
+        active = float(np.interp(a_hat, AMPLITUDES, change.imag)) / w0
+        # one inductance for both tanks, and each capacitance set so that its tank keeps its own
+        # natural frequency, less the pairs' added susceptance
+        values[f"c_{tank_name}"] = inductances[tank_name] * (tanks[tank_name]["c"] + active) \
+            / inductance
+        values.update({f"g_l_{tank_name}": loss, f"g_core_{tank_name}": g_core,
+                       f"mu_o_{tank_name}": mu_o, f"a_hat_{tank_name}": a_hat})
+    for name, source in (("qi", "q"), ("iq", "i")):
+        gmc, mu_c = compression(AMPLITUDES, np.abs(links[name]), values[f"a_hat_{source}"])
+        phase = np.unwrap(np.angle(links[name]))
+        values.update({f"gmc_{name}": gmc, f"mu_c_{name}": mu_c,
+                       f"phi_{name}": math.degrees(float(np.interp(values[f"a_hat_{source}"],
+                                                                   AMPLITUDES, phase)))})
+    for key in ("g_l", "g_core", "mu_o", "a_hat"):
+        values[key] = 0.5 * (values[f"{key}_i"] + values[f"{key}_q"])
+    values["gmc"] = 0.5 * (values["gmc_qi"] + values["gmc_iq"])
+    values["mu_c"] = 0.5 * (values["mu_c_qi"] + values["mu_c_iq"])
+    values["phi_c"] = 0.5 * (values["phi_qi"] + values["phi_iq"])
+    return values
+
+
+CARD_KEYS = ("l", "c_i", "c_q", "g_l_i", "g_l_q", "g_core_i", "g_core_q", "mu_o_i", "mu_o_q",
+             "a_hat_i", "a_hat_q", "gmc_qi", "gmc_iq", "mu_c_qi", "mu_c_iq", "phi_qi", "phi_iq")
 
 
 def model_card(values, name="qvco_corner"):
-    keys = ("l", "c_i", "c_q", "g_l", "g_core", "mu_o", "gmc", "mu_c", "a_hat", "phi_c")
-    return f".model {name} qvco " + " ".join(f"{key}={values[key]:.6g}" for key in keys)
+    return f".model {name} qvco " + " ".join(f"{key}={values[key]:.6g}" for key in CARD_KEYS)
 
 
 def model_error(work, values):
@@ -228,13 +270,6 @@ def transistor_error(work, asym):
     t0 = t1 - STEADY_NS * 1e-9
     lead = waveform.phase_lead_deg(t, i, q, t0, t1)
     return lead - 90.0, waveform.swing_vpp(t, i, t0, t1) / 2, waveform.swing_vpp(t, q, t0, t1) / 2
-
-
-def logged(folder, name):
-    found = re.findall(rf"^{name} = (\S+)$", (folder / "run.log").read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise BenchError(f"{folder / 'run.log'}: {len(found)} lines {name}, not one")
-    return float(found[0])
 
 
 def resistor_noise_ratio(work, temp):
@@ -316,14 +351,17 @@ def main():
         print("model: the transistors' untrimmed error is exactly zero", file=sys.stderr)
         return 1
     agreement = 100 * abs(model - transistors) / abs(transistors)
-    figures = {
-        "g_l_ms": values["g_l"] * 1e3,
-        "g_core_ms": values["g_core"] * 1e3,
-        "mu_o": values["mu_o"],
-        "a_hat_v": values["a_hat"],
-        "gmc_ms": values["gmc"] * 1e3,
-        "mu_c": values["mu_c"],
-        "phi_c_deg": values["phi_c"],
+    figures = {}
+    for tank_name in ("i", "q"):
+        figures.update({f"g_l_{tank_name}_ms": values[f"g_l_{tank_name}"] * 1e3,
+                        f"g_core_{tank_name}_ms": values[f"g_core_{tank_name}"] * 1e3,
+                        f"mu_o_{tank_name}": values[f"mu_o_{tank_name}"],
+                        f"a_hat_{tank_name}_v": values[f"a_hat_{tank_name}"]})
+    for name in ("qi", "iq"):
+        figures.update({f"gmc_{name}_ms": values[f"gmc_{name}"] * 1e3,
+                        f"mu_c_{name}": values[f"mu_c_{name}"],
+                        f"phi_{name}_deg": values[f"phi_{name}"]})
+    figures.update({
         "tank_q": 2 * math.pi * values["f0"] * values["c_q"] / values["g_l"],
         "coupling_ratio": values["gmc"] / values["g_l"],
         "model_amp_i_v": amp_i,
@@ -333,7 +371,7 @@ def main():
         "model_error_deg": model,
         "transistor_error_deg": transistors,
         "agreement_pct": agreement,
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -7,12 +7,14 @@ import sys
 
 
 def logic_card(card_text, source):
-    """The fitted card with tank I set equal to tank Q, since the logic bench sets the trim itself."""
+    """The fitted card with tank I's capacitance set to tank Q's, since the logic bench sets the
+    trim itself. The cores and links keep their own figures."""
     match = re.fullmatch(r"\.model (\S+) qvco (.*)", card_text.strip())
     if not match:
         raise ValueError(f"{source}: not one qvco .model card")
     values = dict(item.split("=", 1) for item in match.group(2).split())
-    for key in ("l", "c_i", "c_q", "g_l", "g_core", "mu_o", "gmc", "mu_c", "a_hat", "phi_c"):
+    for key in ("l", "c_i", "c_q", "g_l_i", "g_l_q", "g_core_i", "g_core_q", "mu_o_i", "mu_o_q",
+                "a_hat_i", "a_hat_q", "gmc_qi", "gmc_iq", "mu_c_qi", "mu_c_iq", "phi_qi", "phi_iq"):
         if key not in values:
             raise ValueError(f"{source}: card has no {key}")
         float(values[key])

@@ -63,7 +63,13 @@ def test_compression_of_a_cubic():
 def test_compression_refuses_a_negative_value():
     amplitudes = np.array(model_bench.AMPLITUDES)
     with pytest.raises(model_bench.BenchError):
-        model_bench.compression(amplitudes, 1e-3 - 5e-3 * amplitudes ** 2, 0.85)
+        model_bench.compression(amplitudes, 1e-3 - 5e-3 * amplitudes ** 2, 0.75)
+
+
+def test_compression_outside_the_drive_range_fails():
+    amplitudes = np.array(model_bench.AMPLITUDES)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.compression(amplitudes, 4e-3 - 1e-3 * amplitudes ** 2, 0.95)
 
 
 @pytest.mark.parametrize("order", [1, -1])

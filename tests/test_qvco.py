@@ -45,8 +45,13 @@ wrdata out.txt v(ai) v(aq) v(lead)
 
 
 def card(gmc, mu_c, phi_c=0.0, c_i=C, g_core=G_L, mu_o=MU_O, a_hat=ALPHA):
-    return (f"l={L} c_i={c_i} c_q={C} g_l={G_L} g_core={g_core} mu_o={mu_o} gmc={gmc} "
-            f"mu_c={mu_c} a_hat={a_hat} phi_c={phi_c}")
+    """A symmetric pair: both tanks, cores and links alike."""
+    text = f"l={L} c_i={c_i} c_q={C}"
+    for tank in ("i", "q"):
+        text += f" g_l_{tank}={G_L} g_core_{tank}={g_core} mu_o_{tank}={mu_o} a_hat_{tank}={a_hat}"
+    for link in ("qi", "iq"):
+        text += f" gmc_{link}={gmc} mu_c_{link}={mu_c} phi_{link}={phi_c}"
+    return text
 
 
 def test_free_running_amplitude_is_the_single_oscillators(tmp_path):
@@ -88,6 +93,16 @@ def test_phase_error_follows_the_closed_form(tmp_path, asymmetry, zeta, mu_c):
     expected = closed_form(asymmetry, zeta, mu_c)
     assert error < 0, "more capacitance on tank I must lower its lead"
     assert math.sin(error) == pytest.approx(expected, rel=0.06)
+
+
+def test_links_are_their_own(tmp_path):
+    # A stronger link on one side moves the error one way, and on the other side the other way
+    base = card(gmc=0.5 * G_L, mu_c=0.15, phi_c=30.0)
+    _, _, even = steady(tmp_path, base)
+    _, _, strong_qi = steady(tmp_path, base.replace(f"gmc_qi={0.5 * G_L}", f"gmc_qi={0.55 * G_L}"))
+    _, _, strong_iq = steady(tmp_path, base.replace(f"gmc_iq={0.5 * G_L}", f"gmc_iq={0.55 * G_L}"))
+    assert abs(even) < 1e-6
+    assert strong_qi * strong_iq < 0, "the two links must move the error in opposite directions"
 
 
 def test_trim_pin_moves_tank_i_like_its_capacitance(tmp_path):
