@@ -327,3 +327,20 @@ Verilator image name
 --------------------
 With only .sv sources, `ngspice vlnggen` wrote its image as a bare ".so", since it names the
 image after the first .v argument. The make rule renames it.
+
+Model missed the drawn core by 1.2 degrees
+------------------------------------------
+With the core and coupling pairs measured as schematic cells, one coupling serving both links,
+the asymmetry sweep put the model 1.1 to 2.2 degrees above the transistors from -3% to +0.5%
+(30% apart at -2% and tt), although +2% agreed within 6%. The schematic core alone gave -0.70
+degrees at no asymmetry, as the model did, and the extracted core -1.96 degrees, so the drawn
+layout added about -1.25 degrees and lowered the swing by 8%. The pairs are now measured in place
+on the extracted qcore, one tank driven at a time, and the model carries each tank's core and
+each link's coupling as its own.
+
+Fit window jumped between grid points
+-------------------------------------
+The core's law was first fitted through the four drive amplitudes nearest the coupled one. Tank
+I's amplitude (0.491 V) and tank Q's (0.511 V) fell on either side of the window's switch, so the
+two identical cores got mu_o of 0.44 and 0.27. The law is now taken from a cubic through every
+drive point, which moves smoothly with the amplitude, and the two cores give 0.32 and 0.31.
