@@ -167,6 +167,15 @@ XRfp rawp outp vss rppd w=0.5u l=10u b=0
 XRfn rawn outn vss rppd w=0.5u l=10u b=0
 XCfp outp vss cap_cmim w=1.2u l=1.2u
 XCfn outn vss cap_cmim w=1.2u l=1.2u
+
+* stand-ins for the switch channels in power-down
+* The lifted fold nodes take the switch channels away in power-down, which cut the input
+* capacitance by about 2.5 fF per node. These nmos invert only while pdb is low, and 1.5 x 0.26 um
+* puts back about 2.9 fF behind each switching tap.
+XMcwap pdb wpa pdb vss sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMcwan pdb wna pdb vss sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMcwbp pdb wpb pdb vss sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMcwbn pdb wnb pdb vss sg13_lv_nmos w=1.5u l=0.26u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends quad_detector_core
 
 * common-mode amplifier and its reference

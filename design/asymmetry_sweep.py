@@ -183,7 +183,7 @@ def main():
                         help="build the table and plot from the run folders of an earlier sweep")
     args = parser.parse_args()
     corners = [corner for corner in args.corners.split(",") if corner]
-    jobs = min(max(args.jobs, 1), MAX_JOBS)
+    jobs = max(args.jobs, 1)
 
     # what every run needs
     problems = []
