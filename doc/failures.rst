@@ -344,3 +344,45 @@ The core's law was first fitted through the four drive amplitudes nearest the co
 I's amplitude (0.491 V) and tank Q's (0.511 V) fell on either side of the window's switch, so the
 two identical cores got mu_o of 0.44 and 0.27. The law is now taken from a cubic through every
 drive point, which moves smoothly with the amplitude, and the two cores give 0.32 and 0.31.
+
+Detector input capacitance fell at power-down
+---------------------------------------------
+In power-down the lifted fold nodes take the switch channels away, so each switching tap's input
+capacitance fell by 2.0 to 2.6 fF (0.9 Vpp, tt and slow_cold). Parking vbw at other levels traded
+that against conductance (an earlier attempt). A kit nmos of 1 x 0.26 um reads about 2.1 fF more
+with its source and drain at 0 than at 1.2 V, so a small nmos on each switching gate node, with
+source and drain on pdb, forms its channel only in power-down. At 1.3 x 0.26 um the change was
+0.53 fF per node and 0.24 fF per tank. At 1.5 x 0.26 um, kept, it is 0.38 fF per node and 0.14 fF
+per tank at 0.9 Vpp, and 1.02 fF per node and 0.44 fF per tank at worst over every corner and
+swing of ``make detector-cin`` (3.41 and 1.63 before). It is not zero, because the switches'
+on-state capacitance follows the swing and the stand-ins' does not.
+
+Detector gain at the fast hot crossings, three attempts
+-------------------------------------------------------
+The gain is 0.868 V/rad at fast_hot_low and 0.883 at fast_wcs_passives. Gain over the output time
+constant stays near 0.7 to 0.9 V/rad/ns at every corner, since it is signal current over output
+capacitance, so 1 V/rad hot and a fast settle cold need the output conductance to move by only
+about 12% between them, where it moves 3.2 times. Linear pairs of 12 um gave 0.822 (the linear
+port already steers fully at 0.6 Vpp, so the wider pair only added lag). Longer switching-drive
+resistors (1.0 and 1.5 um) gave 0.897 and 0.904. A quarter more current everywhere gave 0.802
+and pushed the cold residue to 18.7%. None was kept.
+
+Detector settling near latch, three attempts
+--------------------------------------------
+At slow_cold 38% of a phase step is still missing at the first decision (54% at
+slow_bcs_passives). The cross pair's tails sit in triode there (Vds 0.166 V against a Vdsat of
+0.212 V), which raises the negative conductance to about 138 uS a side against 96 uS hot. A 16 um
+cross pair gave 30.2%, the cross-pair tails on their own low-Vdsat bias 28.4%, and that bias with
+a wider diode, wider tails and the 16 um pair 26.2% (fast_hot_low gain 0.947). None reached the
+hot gain as well, and none was kept.
+
+Detector wake-up, three attempts
+--------------------------------
+The detector takes 26.8 ns to come within 5% of its settled output after power-up at tt. The
+figure has a floor near 26.3 ns that comes from the comparator: each precharge kicks the
+differential output by about 75 mV against a 120 mV signal, and the kick decays with the output
+time constant. Under that floor vbw sags at wake-up, because its replica sinks before vbp
+returns. Driving the replica's switch from a node lifted by vbp halved the late error but left
+26.79 ns. Adding 1.2 um cross caps in the comparator cut the kick to 69 mV (26.54 ns), and 5 um
+output filter caps to 33 mV (26.25 ns). None was kept, since the kick needs a comparator of its
+own design.
