@@ -18,7 +18,7 @@ BENCHES = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "qvco.osdi"
 
 # Differential peak drive of the pair benches, V. The coupled amplitude must fall inside.
-AMPLITUDES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
+AMPLITUDES = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8)
 DRIVE_NS = 2.0
 DRIVE_CYCLES = 5
 STEADY_NS = 10.0
