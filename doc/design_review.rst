@@ -30,9 +30,10 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
      - Equations (11) and (12) of the reference paper have no coupling phase, so the model
        misses the transistors by more than 25%.
      - serious
-     - The model is to carry the coupling as Gmc exp(-j phi_c), with phi_c from the coupling
-       pair's AC bench.
-     - not built yet (model); ``make coupling-ac`` gives |Gmc| and phi_c
+     - The model carries each link's coupling as Gmc exp(-j phi_c), with |Gmc| and phi_c from
+       the drawn core driven one tank at a time at the corner (about 40 degrees at tt).
+     - row ``model_agreement``: 0.5 to 3.6% over the corners (sign-off run of 7cac1e6), 1.2 to
+       16% at the crossings (``design/model_crossings.py`` on f75a15c); ``make asymmetry-sweep``
    * - 3
      - Nothing starts the oscillator in the cal bench, so the start is left to round-off.
      - serious
@@ -65,12 +66,14 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
      - The coupling current cannot meet both Gmc/GL = 0.45 and mu_c/mu_o = 0.5.
      - moderate
      - Ic = 1.3 mA from a capacitive tap.
-     - ``make coupling-ac``; mu_c and mu_o not built yet (model)
+     - ``make coupling-ac``; the model bench prints Gmc/G_L of 0.51 to 0.53 and mu_c of 0.25
+       to 0.29 against mu_o of 0.29 to 0.35 (7cac1e6)
    * - 8
      - The search truncates, so the residue is up to one step.
      - moderate
      - A switched half step on tank Q is on while the detector runs (see row 13).
-     - logic testbench with nulls at quarter steps; cal rows
+     - logic bench (45 asymmetries, every final code within 0.49 steps of the model's null);
+       cal rows
    * - 9
      - More detector gain does not reduce the switching-pair offset.
      - moderate
@@ -85,9 +88,10 @@ covers it. "Not built yet" means that the part which would cover it is on the pe
    * - 11
      - Wide tails act as a tail capacitor, lowering mu_o and slowing the phase settling.
      - moderate
-     - The tail drain capacitance is counted at the emitter node and mu_o is to be taken from
-       the core block bench at slow_cold.
-     - not built yet (model's mu_o)
+     - The tail drain capacitance is counted at the emitter node and mu_o is taken from the
+       drawn core at each corner.
+     - model bench's mu_o: 0.34 and 0.35 at slow_cold, the largest of the three corners
+       (7cac1e6)
    * - 12
      - A 30 degree lead does not rule out the wrong rotation, and no bench forces it.
      - serious

@@ -9,7 +9,11 @@ that is left once the detector is off.
 
 The core (both LC cores, both coupling pairs and both trim banks) is drawn in KLayout and
 signed off on its own, and the whole-circuit benches simulate its extraction. The bias,
-detector, comparator and inductors are still schematics with their devices' junction areas.
+detector, comparator and inductors are schematics with their devices' junction areas. A
+Verilog-A model of the amplitude and phase equations takes its parameters from block benches at
+each corner, gives the phase-noise estimate, and runs against the calibration logic in a
+self-checking bench. The logic goes through the PDK's stock OpenROAD flow on sg13g2_stdcell.
+The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 
 ## Block diagram
 
@@ -41,6 +45,16 @@ detector, comparator and inductors are still schematics with their devices' junc
 | qcore | `cells/qcore.sp`, `layout/qcore.py` | both cores, both coupling pairs, both banks, drawn common-centroid |
 | berquadcal | `cells/berquadcal.sp` | top level with inductors, bias, detector and comparator |
 | sar_cal | `rtl/sar_cal.sv` | enable synchroniser, midscale settle, five two-cycle bit trials, power-down and hold |
+| qvco | `model/qvco.va` | Verilog-A model of both tanks' amplitudes and the lead of I over Q, each tank, core and link with its own figures (OpenVAF, `make model`) |
+
+| Bench | Files | What it runs |
+|---|---|---|
+| core, detector, cal | `benches/*.sp`, `scripts/core_post.py`, `scripts/cal_post.py` | the transistor benches of the sign-off |
+| model | `scripts/model_bench.py`, `benches/model/` | each tank's AC admittance, the drawn core driven one tank at a time, the model, and the transistor core with the asymmetry |
+| phase_noise | the same | the same block benches and `.noise` of the biased circuit, for the Leeson estimate |
+| logic | `scripts/logic_bench.py`, `benches/logic.sp`, `rtl/sar_cal_vl.sv` | sar_cal in Verilator through d_cosim against the model, a detector and comparator model with offsets, 45 asymmetries |
+| reset | `scripts/reset_test.py`, `benches/reset_tb.sv` | Icarus, every register unknown at the start, reset at power-up and mid-run, on the RTL and the synthesised netlist |
+| flow | `flow/` | the stock OpenROAD flow at 125 MHz, then OpenSTA at the slow and fast libraries with a 5% derate |
 
 ## Ports
 
@@ -57,50 +71,44 @@ detector, comparator and inductors are still schematics with their devices' junc
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/berquadcal.toml` on commit
-a777ba6 (8 cores, 7 minutes 16 seconds, SIGNOFF OPEN with only the parts not built yet open),
-with qcore simulated from its extracted layout (Magic's C-only extraction, parallel sub-units
-merged) and the bias, detector, comparator and inductors as schematics. The corners are tt,
-slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 105 C), with three fixed-seed mismatch
-samples where the row asks for them. Nothing comes from the model yet.
+`signoff run signoff/berquadcal.toml` on 7cac1e6 ends SIGNOFF PASS (11 minutes 38 seconds on 8
+cores), and `signoff run signoff/qcore.toml` on f7ce0f8, with the same layout, ends SIGNOFF PASS
+(zero DRC errors, LVS match, trim reach). qcore is simulated from its extracted layout (Magic's
+C-only extraction, parallel sub-units merged), the bias, detector, comparator and inductors as
+schematics. The corners are tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 105 C),
+with three fixed-seed mismatch samples where the row asks for them. The datasheet has every row
+with its least, typical and greatest figure and its source. The main ones:
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| Frequency | 4.5 to 5.5 GHz | 4.733 to 5.158 GHz | slow_cold, fast_hot | met, extracted core |
-| Start-up to 90% of amplitude (core bench) | at most 10 ns | 6.29 ns | slow_cold | met |
-| Swing of the weaker phase | at least 0.6 Vpp | 0.797 Vpp | slow_cold | met, extracted core |
-| Detector gain at 0.6 Vpp | at least 1 V/rad | 1.004 V/rad | fast_hot | met |
-| Detector common-mode phase margin | at least 45 deg | 68.3 deg | tt | met |
-| Quadrature error after calibration, +2% on I, typical | at most 3.0 deg | 0.369 deg | tt | met |
-| The same at every corner | at most 3.0 deg | 0.369 deg | tt | met |
-| The same with mismatch | at most 3.0 deg | 2.095 deg | slow_cold, sample 3 | met |
-| Quadrature error after calibration, -2% on I, with mismatch | at most 3.0 deg | 0.69 deg | tt, sample 1 | met |
-| Untrimmed error at midscale, +2% on I | printed | 6.75 to 11.09 deg | | stretch |
-| cal_done after enable | at most 150 ns | 112.65 ns | every run | met |
-| Supply power after calibration | at most 12 mW | 7.81 mW | tt, sample 3 | met |
-| Amplitude imbalance after calibration | at most 2% | 3.84% | fast_hot, sample 2 | stretch, missed |
-| Forward Vbc of the core devices (own row) | at most 0.4 V | 0.298 V | tt | met |
-| The same at ff, 1.26 V, -20 C (own row) | at most 0.4 V | 0.351 V | | met |
-| The same at ff, 1.14 V, 105 C (own row) | at most 0.4 V | 0.339 V | | met |
-| Start-up in the whole circuit (own row) | at most 10 ns | 6.20 ns | slow_cold | met |
-| Weaker swing across the power-down (own row) | at most 2% | 1.69% | fast_hot | met |
-| Wrong rotation given way (own row) | at most 16 ns | 9 ns | slow_cold | met |
-| The same at ss, 1.14 V, 105 C (own row) | at most 16 ns | 10 ns | | met |
-| Detector gain at ss, 1.14 V, 105 C (own row) | at least 1 V/rad | 1.140 V/rad | | met |
-| Trim reach, extracted qcore alone | at least 2.5% | 2.62% | fast_hot | met (`signoff/qcore.toml`, SIGNOFF PASS on d2d0e88) |
-| Phase noise at 1 MHz | at most -100 dBc/Hz | | | not built yet |
-| Model against transistors | within 25% | | | not built yet |
-| Logic bench, reset test, flow | | | | not built yet |
+| Row | Limit | Result (worst) | Source |
+|---|---|---|---|
+| Frequency | 4.5 to 5.5 GHz | 4.726 to 5.149 GHz | transistors, extracted core |
+| Start-up to 90% of amplitude | at most 10 ns | 6.46 ns | transistors |
+| Swing of the weaker phase | at least 0.6 Vpp | 0.789 Vpp | transistors, extracted core |
+| Quadrature error after calibration, +2% on I, every corner and sample | at most 3.0 deg | 2.04 deg | transistors, logic co-simulated |
+| The same, -2% on I, tt with mismatch | at most 3.0 deg | 1.36 deg | transistors, logic co-simulated |
+| Untrimmed error at midscale, +2% on I | printed | 6.76 to 11.09 deg | transistors |
+| cal_done after enable | at most 150 ns | 112.6 ns | transistors, logic co-simulated |
+| Supply power after calibration, tt | at most 12 mW | 7.81 mW | transistors |
+| Phase noise at 1 MHz | at most -100 dBc/Hz | -106.5 dBc/Hz (slow_cold) | model, Leeson estimate from .noise |
+| Phase noise at 1 MHz, tt (stretch) | at most -104 dBc/Hz | -107.0 dBc/Hz | model |
+| Model against transistors, untrimmed error at +2% | within 25% | 3.6% (fast_hot) | model, transistors |
+| Logic bench failures | 0 | 0 of 45 runs | logic, model |
+| Unknown outputs after reset | 0 | 0 | logic |
+| Setup and hold slack, routed, slow and fast, 5% derate | at least 0 | 1.252 and 0.151 ns | logic |
+| Routing violations | 0 | 0 | logic |
+| Amplitude imbalance after calibration (stretch) | at most 2% | 3.79% (fast_hot), missed | transistors |
 
-Without mismatch the calibration ends on code 7 at slow_cold. The detector gain at fast_hot
-clears its limit by 0.4%, and the three mismatch samples at -2% are a new set of draws since
-the extraction changed (the kit's draws follow the order of the instances), so the 3.02 degrees
-that sample 2 gave before the layout and detector changes is not a case that can be rerun. The
-power counts the IP's own supply and its reference current, not the bench's buffer loads or the
-co-simulated logic, as the time-weighted mean of the supply current over the held state. Every figure after calibration is
-read in the held state, from 4 ns after cal_done to the end of the record, and the cal post
-script fails a run unless the detector stays down, the half step stays off, no code line moves,
-and the swing, phase and supply current agree in both halves of that window.
+The project's own rows (forward Vbc at the corners and two crossings, start-up in the whole
+circuit, the swing across the detector's power-down, the forced wrong rotation, the detector gain
+hot at low supply and the rppd noise check) are met as well. The three planted faults (the
+inductor without its mutual coupling, the bias's core copy at the unit width and an inverted
+decision in the logic) fail their rows, and qcore's planted layout fault fails LVS.
+
+Every figure after calibration is read in the held state, from 4 ns after cal_done to the end of
+the record, and the cal post script fails a run unless the detector stays down, the half step
+stays off, no code line moves, and the swing, phase and supply current agree in both halves of
+that window. The power counts the IP's own supply and its reference current, not the bench's
+buffer loads or the co-simulated logic.
 
 ## Layout
 
@@ -226,17 +234,24 @@ make test        # the measurement, netlist and logic tests (pytest)
 27 seconds of one core) on the machine where it was timed, and tt costs about the same.
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice
-with XSPICE, Icarus Verilog, KLayout with its Python module, Magic, Netgen, GNU make and
-Python 3 with numpy and pytest. `make signoff` runs `signoff run signoff/berquadcal.toml`, and
+with XSPICE, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts
+(`$FLOW_HOME`, platform ihp-sg13g2), KLayout with its Python module, Magic, Netgen, GNU make and
+Python 3 with numpy and pytest (matplotlib for `make plots` only). `make signoff` runs `signoff run signoff/berquadcal.toml`, and
 `signoff run signoff/qcore.toml` signs off the drawn core. Only a run whose last line is SIGNOFF
 PASS is signed off. Until the whole specification is built the whole-circuit run ends SIGNOFF
 OPEN, and every row, cell or fault that is not met or not built stands in `signoff/pending`
-with its reason. CI (`.ci/run`) installs the Python packages, builds the logic, the layout and
-its extraction, runs `make test` and both sign-offs, and prints `signoff/pending`.
+with its reason. CI (`.ci/run`) installs the Python packages (and Verilator from Debian where it is
+missing), stops with a message naming any other tool that is missing, builds the logic, the
+model, the layout and its extraction, runs `make test` and both sign-offs, and prints
+`signoff/pending`.
 
 Design benches outside the sign-off are make targets with `CORNER=tt|slow_cold|fast_hot`:
 `trim-codes`, `coupling-ac`, `tank-ac`, `comparator-bench`, `detector-bench`, `detector-cin`,
-`detector-load`, `offsets`, `offset-groups`, `wrong-rotation` and `seeds`. They run in `build/design/` on the schematic, except
+`detector-load`, `offsets`, `offset-groups`, `wrong-rotation` and `seeds`, and without a corner
+`asymmetry-sweep`, `flow`, `reset-test`, `logic-bench` and `plots`. `make model-card` writes the
+logic bench's model card from the model bench at tt, and `make datasheet-table RUN=commit` the
+datasheet's table from a whole sign-off run. `design/model_crossings.py` runs the model and
+phase-noise benches at the crossings. They run in `build/design/` on the schematic, except
 `wrong-rotation` and `seeds`, which run the core bench on qcore's extraction. The design
 benches and their results are in `doc/design_benches.rst`, the design review's findings in
 `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
@@ -271,12 +286,13 @@ At 5 ps steps the frequency was 0.101% apart, which is why the step is 4.5 ps. T
 schedule is unchanged, so every compare has its two cycles, and the held state is checked
 steady in every run.
 
-The whole `signoff run signoff/berquadcal.toml` on a777ba6 took 7 minutes 16 seconds on 8 cores
-and 3,111 CPU-seconds of user time with its runs beside each other, 4.7 first-cut cal runs
-against the budget of 8. Each bench's `minutes` keeps more than 2.5 times its slowest run in
-that sign-off (cal 190 s against 20 minutes, core 56 s against 5, detector 32 s against 3).
-
-The whole `.ci/run`, in a fresh clone of b56c321 with an empty HOME and CI=true, passed in
-6 minutes 31 seconds on the same 8-core machine and used 2,626 CPU-seconds of user time, 4.0
-first-cut cal runs, build and tests included. On a 2-core machine 2.5 times slower that is an
-estimated 55 minutes, inside the 120-minute limit but over the 30 minutes that CI aims at.
+The whole `signoff run signoff/berquadcal.toml` on 7cac1e6, with every bench, the model and
+phase-noise benches at three corners, the logic bench, the reset test, the flow and the three
+fault reruns, took 11 minutes 38 seconds on 8 cores and 4,116 CPU-seconds of user time (43 s of
+system time) with its runs beside each other: 6.2 first-cut cal runs against the budget of 10.
+The faults took 221 s of that run's wall time. Run alone on this machine, the model bench takes
+about 150 CPU-seconds a corner (about 60 of them in the transistor core), the phase-noise bench
+about 90, the flow 74 (61 s of wall time on 2 cores), the logic bench 13 and the reset test 6.
+Each bench's `minutes` keeps at least 2.5 times its slowest run in that sign-off (phase_noise
+92 s of wall time against 8 minutes). `make asymmetry-sweep` is outside CI: 26 model bench runs,
+4,437 CPU-seconds on f7ce0f8.
