@@ -6,7 +6,7 @@ specification and the plan. They worked concrete cases by hand and reported only
 failing case. A second reading of the plan and the specification added three more cases (rows
 12 to 14). A review of the first cut, with its netlists read, its benches rerun and its
 crossings simulated, added rows 15 to 25. The table keeps each finding, the fix that the design carries, and the run that
-covers it. "Not built yet" means that the part which would cover it is on the pending list.
+covers it.
 
 .. list-table::
    :header-rows: 1
