@@ -296,3 +296,8 @@ about 90, the flow 74 (61 s of wall time on 2 cores), the logic bench 13 and the
 Each bench's `minutes` keeps at least 2.5 times its slowest run in that sign-off (phase_noise
 92 s of wall time against 8 minutes). `make asymmetry-sweep` is outside CI: 26 model bench runs,
 4,437 CPU-seconds on f7ce0f8.
+
+The whole `.ci/run`, in a fresh clone of 49942a2 with CI=true, passed in 13 minutes 16 seconds
+on the same 8-core machine and used 4,474 CPU-seconds of user time, 6.7 first-cut cal runs, build
+and tests included. On a 2-core machine 2.5 times slower that is an estimated 93 minutes, inside
+the 120-minute limit but over the 30 minutes that CI aims at.
