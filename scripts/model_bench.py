@@ -33,17 +33,26 @@ class BenchError(RuntimeError):
 
 # runs
 
-def deck_text(template, params=None):
-    """Title line, the corner's header and netlist, then the template's body."""
+def deck_text(template, params=None, kit=True, cards=()):
+    """Title line, the corner's header and netlist (or the cards alone), then the body.
+
+    The netlist holds the drawn qcore, so a deck's own include of its schematic goes.
+    """
     lines = (BENCHES / template).read_text().splitlines(keepends=True)
     body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    body = "\n".join(line for line in body.split("\n")
+                     if not line.startswith(f".include {ROOT}/cells/qcore.sp"))
+    head = ""
+    if kit:
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+        head = f".include {header}\n.include {netlist}\n"
+    head += "".join(f"{card}\n" for card in cards)
     overrides = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
     body = body.replace("\n.end\n", "\n" + overrides + ".end\n")
-    return lines[0] + f".include {header}\n.include {netlist}\n" + body
+    return lines[0] + head + body
 
 
 def run(name, text, work, control=None):
@@ -236,10 +245,7 @@ def model_error(work, values):
     """Steady quadrature error of the Verilog-A model, degrees, and its two amplitudes."""
     if not OSDI.exists():
         raise BenchError(f"{OSDI} is missing (make model)")
-    lines = (BENCHES / "qvco.sp").read_text().splitlines(keepends=True)
-    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
-    text = lines[0] + model_card(values) + "\n" + body
-    folder = run("qvco", text, work)
+    folder = run("qvco", deck_text("qvco.sp", kit=False, cards=[model_card(values)]), work)
     record = waveform.read_wrdata(folder / "qvco.txt")
     t = record["time"]
     window = t >= t[-1] - MODEL_STEADY_NS * 1e-9
@@ -252,16 +258,7 @@ def model_error(work, values):
 
 def transistor_error(work, asym):
     """Steady quadrature error of the transistor core at midscale, degrees."""
-    lines = (ROOT / "benches" / "core.sp").read_text().splitlines(keepends=True)
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    body = "".join(lines[1:]).replace("$ROOT", str(ROOT))
-    # the netlist holds the extracted qcore and the leaf cells, so the deck's copies go
-    body = "\n".join(line for line in body.split("\n")
-                     if not line.startswith(f".include {ROOT}/cells/qcore.sp"))
-    body = body.replace("\n.end\n", f"\n.param asym={asym}\n.end\n")
-    text = lines[0] + f".include {header}\n.include {netlist}\n" + body
-    folder = run("core", text, work)
+    folder = run("core", deck_text(ROOT / "benches" / "core.sp", {"asym": asym}), work)
     record = waveform.read_wrdata(folder / "core.txt")
     t = record["time"]
     i = record["v(ip)"] - record["v(in)"]
@@ -301,6 +298,11 @@ def leeson(values, noise_current, offset):
     return 10 * math.log10(ratio)
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
 def noise_main(work):
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     values = parameters(work, 0.0)
@@ -320,8 +322,7 @@ def noise_main(work):
         "pn_1mhz_dbc": leeson(values, density, 1e6),
         "pn_10mhz_dbc": leeson(values, density, 1e7),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    report(figures)
     return 0
 
 
@@ -372,8 +373,7 @@ def main():
         "transistor_error_deg": transistors,
         "agreement_pct": agreement,
     })
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    report(figures)
     return 0
 
 
