@@ -1,7 +1,7 @@
 logic: the calibration logic co-simulated against the Verilog-A model of the tanks
 .control
 set num_threads=1
-pre_osdi $ROOT/build/logic/qvco.osdi
+pre_osdi $ROOT/build/model/qvco.osdi
 .endc
 
 .param vdd=1.2

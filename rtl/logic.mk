@@ -8,7 +8,6 @@ LOGIC_RUN := $(LOGIC_BUILD)/cosim_$(LOGIC_CORNER)
 LOGIC_VERILATOR := $(LOGIC_BUILD)/verilator
 LOGIC_VL_SOURCES := $(LOGIC_ROOT)/rtl/sar_cal_vl.sv $(LOGIC_ROOT)/rtl/sar_cal.sv
 LOGIC_IMAGE := $(LOGIC_VERILATOR)/sar_cal_vl.so
-LOGIC_OSDI := $(LOGIC_BUILD)/qvco.osdi
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
@@ -20,20 +19,16 @@ $(LOGIC_BUILD)/sar_cal.vvp: $(LOGIC_SOURCES)
 	@mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -Wall -s sar_cal_cosim -o $@ $(LOGIC_SOURCES)
 
-# Verilator image and model for the logic bench
+# Verilator image for the logic bench, and the model from the top Makefile
 # vlnggen names its output after the first .v source. With only .sv sources it writes a bare
 # ".so", which is renamed. The folder is emptied first because vlnggen stops on a stale inputs.h.
-logic-image: $(LOGIC_IMAGE) $(LOGIC_OSDI)
+logic-image: $(LOGIC_IMAGE) model
 
 $(LOGIC_IMAGE): $(LOGIC_VL_SOURCES)
 	rm -rf $(LOGIC_VERILATOR)
 	@mkdir -p $(LOGIC_VERILATOR)
 	cd $(LOGIC_VERILATOR) && ngspice vlnggen -- --top-module sar_cal_vl $(LOGIC_VL_SOURCES) > vlnggen.log 2>&1
 	mv $(LOGIC_VERILATOR)/.so $@
-
-$(LOGIC_OSDI): $(LOGIC_ROOT)/model/qvco.va
-	@mkdir -p $(LOGIC_BUILD)
-	openvaf $< -o $@ > /dev/null
 
 logic-bench: logic-image
 	cd $(LOGIC_ROOT) && $(PYTHON) scripts/logic_bench.py

@@ -12,10 +12,13 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import waveform  # noqa: E402
+
 DECK = ROOT / "benches" / "logic.sp"
 CARD = ROOT / "benches" / "qvco_tt.inc"
 IMAGE = ROOT / "build" / "logic" / "verilator" / "sar_cal_vl.so"
-OSDI = ROOT / "build" / "logic" / "qvco.osdi"
+OSDI = ROOT / "build" / "model" / "qvco.osdi"
 
 REFERENCE_STEPS = 15.5
 TOP_CODE = 31
@@ -59,27 +62,17 @@ def deck_param(text, name):
 
 
 def read_record(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no record")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
+    try:
+        record = waveform.read_wrdata(path)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+    if list(record) != COLUMNS:
         raise BenchError(f"{path}: unexpected header")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unreadable value") from None
-    if len(rows) < 10:
-        raise BenchError(f"{path}: {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: time or values out of order")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    if len(record["time"]) < 10:
+        raise BenchError(f"{path}: {len(record['time'])} rows")
+    if np.any(np.diff(record["time"]) <= 0):
+        raise BenchError(f"{path}: time out of order")
+    return dict(record)
 
 
 def rising_time(time, wave, level, after=0.0):
@@ -271,8 +264,7 @@ def simulate(template, folder, asym, offset_deg):
 
 
 def build_image():
-    result = subprocess.run(["make", "--no-print-directory", "-s", "-f", "rtl/logic.mk",
-                             "logic-image"], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["make", "--no-print-directory", "-s", "logic-image"], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("make logic-image failed:\n" + result.stdout + result.stderr)
 
