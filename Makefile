@@ -1,6 +1,12 @@
 # berquadcal build, tests, sign-off and design benches
 
-PYTHON ?= python3
+# The project's Python runs in a virtual environment under build/, since a distribution's own
+# python3 refuses pip. Its bin comes first on PATH, so the sign-off's post scripts and command
+# benches ("python3 scripts/...") run in it too.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
+SYSTEM_PYTHON ?= python3
 CONFIG := signoff/berquadcal.toml
 CORNER ?= tt
 JOBS ?= 2
@@ -16,12 +22,16 @@ include design/sweep.mk
 
 all: build
 
-# Python packages that the measurement imports, installed when missing
-deps:
-	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
-	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+# Python packages that the measurement imports
+deps: $(VENV)/installed
 
-build: logic model
+$(VENV)/installed:
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	touch $@
+
+build: deps logic model
 
 # the Verilog-A model of the amplitude and phase equations
 model: build/model/qvco.osdi

@@ -7,7 +7,7 @@ SWEEP_JOBS ?= 3
 
 .PHONY: plot-deps asymmetry-sweep plots
 
-plot-deps:
+plot-deps: deps
 	@$(PYTHON) -c "import numpy, matplotlib" 2> /dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 

@@ -21,7 +21,7 @@ layout-png: layout
 # The benches simulate qcore's extraction with the drawn array's parallel sub-units merged
 # back into devices with m, as the schematic has them, and with the npn13G2 devices' fixed
 # temperature rise of the schematic (the layout carries no instance parameters).
-extract: layout
+extract: layout | deps
 	rm -f build/extracted/qcore.spice build/extracted/qcore_merged.spice
 	signoff extract signoff/qcore.toml qcore
 	$(PYTHON) scripts/merge_parallel.py --dtemp xcore=3 --dtemp xcpl=2 \
