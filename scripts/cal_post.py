@@ -16,6 +16,9 @@ BEFORE_NS = 6.0
 LINE_GUARD_NS = 0.5
 UNTRIMMED_FROM_NS = 8.0
 UNTRIMMED_TO_NS = 16.0
+CHECK_SETTLE_NS = 5.0
+CHECK_NS = 10.0
+STANDBY_NS = 1.0
 
 # The held state counts as steady when its two halves agree this closely.
 STEADY_SWING_PCT = 0.5
@@ -50,6 +53,42 @@ def check_held_state(tc, control, t_done, half):
             raise waveform.WaveformError(f"code bit {bit} moves after cal_done")
 
 
+def check_trial(tc, control, t_window, half):
+    """Window of the check trial to read its lead in, the last CHECK_NS before the detector powers
+    down. The check trial is the stretch after the search with the half step off, the detector on
+    and cal_done low, and it fails if it is missing, too short, or the code moves inside it."""
+    try:
+        t_check = edge(tc, control["v(hs)"], half, False, t_window)
+        t_end = edge(tc, control["v(pd)"], half, True, t_window)
+    except waveform.WaveformError as error:
+        raise waveform.WaveformError(f"no check trial ({error})") from None
+    length = t_end - t_check
+    needed = (CHECK_SETTLE_NS + CHECK_NS) * 1e-9
+    if length < needed:
+        raise waveform.WaveformError(f"no check trial: the half step is off for {max(length, 0) * 1e9:.2f} ns "
+                                     f"before the detector powers down, {needed * 1e9:g} ns needed")
+
+    inside = (tc >= t_check + LINE_GUARD_NS * 1e-9) & (tc <= t_end - LINE_GUARD_NS * 1e-9)
+    for name, words in (("v(hs)", "the half step"), ("v(cal_done)", "cal_done")):
+        if np.max(control[name][inside]) >= half:
+            raise waveform.WaveformError(f"{words} rises inside the check trial")
+    t_read = t_end - CHECK_NS * 1e-9
+    read = (tc >= t_read) & (tc <= t_end)
+    for bit in range(5):
+        line = control[f"v(d{bit})"][read]
+        if np.min(line) <= half < np.max(line):
+            raise waveform.WaveformError(f"code bit {bit} moves inside the check trial")
+    return t_read, t_end
+
+
+def standby_window(tc, control, supply, t_enable):
+    """From the start of the record until en leaves its low level, with the logic in reset."""
+    low = np.flatnonzero((tc < t_enable) & (control["v(en)"] < 0.1 * supply))
+    if low.size < 2 or tc[low[-1]] - tc[0] < STANDBY_NS * 1e-9:
+        raise waveform.WaveformError(f"less than {STANDBY_NS:g} ns of record before enable")
+    return tc[0], tc[low[-1]]
+
+
 def check_steady(t, i, q, tc, current, t0, t1):
     """Fail unless the swing, the phase and the supply current agree in both halves of the held
     window, so the figures are read in a steady state."""
@@ -69,13 +108,8 @@ def check_steady(t, i, q, tc, current, t0, t1):
         raise waveform.WaveformError("the held state is still moving at the end of the record")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    run_dir = pathlib.Path(parser.parse_args().dir)
-    waves = waveform.read_wrdata(run_dir / "cal.txt")
-    control = waveform.read_wrdata(run_dir / "control.txt")
-
+def report(waves, control):
+    """Print every figure of one run from its two records."""
     t = waves["time"]
     i = waves["v(ip)"] - waves["v(in)"]
     q = waves["v(qp)"] - waves["v(qn)"]
@@ -109,6 +143,7 @@ def main():
     untrimmed = waveform.quadrature(t, i, q, t_window + UNTRIMMED_FROM_NS * 1e-9,
                                     t_window + UNTRIMMED_TO_NS * 1e-9)
     print(f"untrimmed_error_deg = {untrimmed['error_deg']:.3f}")
+    print(f"untrimmed_lead_deg = {untrimmed['lead_deg']:.3f}")
 
     # after calibration, detector down and the held state steady
     check_steady(t, i, q, tc, control["supply_current"], t_after, t[-1])
@@ -136,6 +171,27 @@ def main():
     print(f"power_mw = {supply * current * 1e3:.3f}")
     print(f"amp_imbalance_pct = {waveform.imbalance_pct(swing_i, swing_q):.3f}")
     print(f"freq_ghz = {waveform.frequency(t, i, t_after, t[-1]) / 1e9:.4f}")
+
+    # standby before enable, counted as the power after calibration
+    start, stop = standby_window(tc, control, supply, t_enable)
+    standby = waveform.time_average(tc, control["supply_current"], start, stop)
+    print(f"standby_mw = {supply * standby * 1e3:.4f}")
+
+    # check trial at the final code, against the held state
+    # Read last, so that a record without a check trial still gives every figure above.
+    check = waveform.quadrature(t, i, q, *check_trial(tc, control, t_window, half))
+    shift = (trimmed["lead_deg"] - check["lead_deg"] + 180.0) % 360.0 - 180.0
+    print(f"check_lead_deg = {check['lead_deg']:.3f}")
+    print(f"powerdown_shift_deg = {shift:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    run_dir = pathlib.Path(parser.parse_args(argv).dir)
+    waves = waveform.read_wrdata(run_dir / "cal.txt")
+    control = waveform.read_wrdata(run_dir / "control.txt")
+    report(waves, control)
 
 
 if __name__ == "__main__":
