@@ -14,7 +14,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "design"))
 import plots  # noqa: E402
+from signoff_runs import beside, provenance  # noqa: E402
 
 CONFIG = "signoff/berquadcal.toml"
 CORNERS = ("tt", "slow_cold")
@@ -36,10 +38,6 @@ NO_LOCK = ("drifts", "still moves")
 
 def folder_name(corner, asym):
     return f"{corner}_asym_{asym:+.3f}"
-
-
-def beside(folder, suffix):
-    return folder.parent / (folder.name + suffix)
 
 
 def run_point(corner, asym, out, tree):
@@ -132,18 +130,6 @@ def record(corner, asym, folder, outcome):
         row["reason"] = (f"signoff sim exited with {returncode}, row {', '.join(verdicts)} missed"
                          if verdicts else f"signoff sim exited with {returncode}")
     return row
-
-
-def provenance():
-    """Commit of the tree the sweep ran on, marked when files differ from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                                 cwd=ROOT, check=True, capture_output=True, text=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {commit}" + (" with uncommitted changes" if changed.strip() else "")
 
 
 def write_csv(rows, path, made_by):

@@ -17,3 +17,18 @@ asymmetry-sweep: plot-deps model
 
 plots: plot-deps
 	$(PYTHON) scripts/plots.py --spec $(PLOT_SPEC) $(addprefix --phase-noise ,$(NOISE_RUNS))
+
+# Whole-circuit calibration sweeps, about 200 CPU-s a run, JOBS at once. ASYM_CAL_ARGS and
+# CAL_MC_ARGS take the scripts' options, such as --corners tt --asym 0.02,-0.02 or --count 2.
+ASYM_CAL_ARGS ?=
+CAL_MC_ARGS ?=
+
+.PHONY: asymmetry-cal cal-mc
+
+# 21 asymmetries at tt and slow_cold, no mismatch
+asymmetry-cal: deps plot-deps build
+	$(PYTHON) design/asymmetry_cal.py --jobs $(JOBS) $(ASYM_CAL_ARGS)
+
+# +2% on tank I, 20 seeds at tt and slow_cold, and one run of each without mismatch
+cal-mc: deps build
+	$(PYTHON) design/cal_mc.py --jobs $(JOBS) $(CAL_MC_ARGS)

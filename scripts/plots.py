@@ -364,6 +364,65 @@ def asymmetry_sweep(table, png):
     save(figure, png)
 
 
+# calibration against asymmetry
+
+def asymmetry_cal(table, png):
+    """Untrimmed and calibrated error against asymmetry from the sweep's table, every corner."""
+    lines = need(table).read_text().splitlines()
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows:
+        raise PlotError(f"{table} holds no rows")
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    netlists = {row["core_netlist"] for row in rows if row["core_netlist"] not in ("", "unknown")}
+    source = netlists.pop() if len(netlists) == 1 else "mixed or unknown netlists"
+    styles = dict(zip(corners, (("tab:blue", "o"), ("tab:orange", "s"), ("tab:green", "^"),
+                                ("tab:purple", "D"))))
+
+    figure, (above, below) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN,
+                                          gridspec_kw={"height_ratios": [1.3, 1]})
+    failed_label = "run failed"
+    miss_label = "miss"
+    for corner in corners:
+        colour, marker = styles[corner]
+        mine = [row for row in rows if row["corner"] == corner]
+        read = [row for row in mine if row["untrimmed_lead_deg"]]
+        above.plot([float(row["asym_pct"]) for row in read],
+                   [float(row["untrimmed_lead_deg"]) - 90.0 for row in read], marker + "-",
+                   color=colour, markersize=4, linewidth=1, label=corner)
+        done = [row for row in mine if row["cal_error_deg"]]
+        below.plot([float(row["asym_pct"]) for row in done], [float(row["cal_error_deg"]) for row in done],
+                   marker + "-", color=colour, markersize=4, linewidth=1, label=corner)
+        bounds = [row for row in mine if row["bound_deg"]]
+        if bounds:
+            bound = float(bounds[0]["bound_deg"])
+            for sign in (1, -1):
+                below.axhline(sign * bound, color=colour, linestyle="--", linewidth=0.8,
+                              label=f"{corner}, half a step + 0.2 deg" if sign > 0 else None)
+        for row in done:
+            if row["miss"]:
+                below.plot(float(row["asym_pct"]), float(row["cal_error_deg"]), "o", markersize=11,
+                           markerfacecolor="none", markeredgecolor="tab:red", label=miss_label)
+                miss_label = None
+        for row in mine:
+            if row["status"] != "ok":
+                error = float(row["cal_error_deg"]) if row["cal_error_deg"] else 0.0
+                below.plot(float(row["asym_pct"]), error, "x", color=colour, markersize=9,
+                           markeredgewidth=2, label=failed_label)
+                failed_label = None
+    above.set_ylabel("untrimmed, deg")
+    below.set_ylabel("after calibration, deg")
+    below.set_xlabel("asymmetry, % of the tank capacitance added to tank I (negative: to tank Q)")
+    for panel in (above, below):
+        panel.axhline(0, color="0.5", linewidth=0.6)
+        panel.grid(True, linewidth=0.3)
+        panel.legend(fontsize=7, ncol=3, loc="best")
+    above.set_title(f"Lead of I over Q minus 90°, at midscale and after calibration (transistors, {source})",
+                    fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    caption(figure, f"no mismatch; a cross is a run that failed; table {shown(table)}")
+    save(figure, png)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=pathlib.Path, default=SPEC,
