@@ -930,3 +930,69 @@ Every crossing stays inside the model's 25% and the -100 dBc/Hz of the phase-noi
 phase-noise bench's mu_o and mu_c come from its own runs with no asymmetry, so they differ a
 little from the model bench's at +2%. The worst phase noise, -106.2 dBc/Hz, is at slow_hot_low,
 0.7 dB above slow_cold.
+
+Calibration over asymmetry and mismatch
+---------------------------------------
+
+Two sweeps run the sign-off's cal bench (``signoff sim signoff/berquadcal.toml cal``, extracted
+qcore, logic co-simulated) outside CI, ``JOBS`` runs at once (2 by default), and stop with a
+non-zero status when any run fails. A run fails when signoff voids it or when the cal post script
+stops, and the figures that the script printed before it stopped still go into the table with
+the reason beside them.
+
+``make asymmetry-cal`` runs the calibration without mismatch at 21 asymmetries from -2.5% to
++2.5% in steps of 0.25%, at tt and slow_cold, each point in its own folder under
+``build/design/asymmetry_cal/``. The bench's ``asym`` adds a cap_cmim across tank I (across
+tank Q when it is negative) sized to ``|asym|`` of ``ctank``, the 666 fF differential tank
+capacitance at midscale. A search with no offset ends within half a step of the null, so each
+point is judged against half a step plus 0.2 degrees. Half a step in degrees is half the slope of
+the untrimmed lead against asymmetry (a straight-line fit over the corner's points) times one
+step of the bank in percent of ``ctank``. That step is the LSB on the extraction at tt, 1.67 fF
+across the tank (README, Layout), so 0.251%. The script also prints the step that the final
+codes give against asymmetry, as a check on that figure. Every point outside its bound is printed
+as a miss, and the table goes to ``doc/asymmetry_cal.csv`` and the plot to
+``doc/asymmetry_cal.png``.
+
+``make cal-mc`` runs the calibration with +2% on tank I at 20 mismatch seeds at tt and
+slow_cold, in one ``signoff sim ... --samples 20 --seed 20``. signoff draws sample k of
+``--seed S`` as seed 10000 S + k, and the sign-off's own rows draw with S = 0 (seeds 1 to 3), so
+seeds 200001 to 200020 are never among them. signoff adds one run of each corner without
+mismatch, for the rows that have no samples, and the table keeps it as the reference. For each
+corner the script prints the mean of the error after calibration (the lead minus 90 degrees,
+signed), three standard deviations of that error about its mean, the largest error in magnitude,
+and how many seeds end above 1.0 and above 3.0 degrees. The table goes to ``doc/cal_mc.csv``.
+
+Neither sweep has been run in full. Both were tried on a subset with the circuit of 4403ca0,
+which has no chop, no hold and no check trial (``make asymmetry-cal ASYM_CAL_ARGS="--corners tt
+--asym 0.02,-0.02"`` and ``make cal-mc CAL_MC_ARGS="--corners tt --count 2"``, scripts of
+a1f4a85, extracted qcore). Every run fails the check trial, as it must on that circuit, and the
+figures read before it are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Untrimmed error (deg)
+     - Lead minus 90 after calibration (deg)
+     - Final code
+   * - +2% on I, no mismatch
+     - 9.119
+     - -0.375
+     - 7
+   * - -2% on I, no mismatch
+     - 6.357
+     - +0.154
+     - 22
+   * - +2% on I, seed 200001
+     - 9.883
+     - +0.769
+     - 4
+   * - +2% on I, seed 200002
+     - 7.894
+     - +0.786
+     - 7
+
+The two asymmetries give an untrimmed slope of -3.869 degrees per percent and half a step of
+0.485 degrees, so the bound is 0.685 degrees, and both points are inside it. The run at +2%
+without mismatch gave the same figures in all three runs of it. The standby power before enable
+read 1.083 mW in both asymmetry runs.

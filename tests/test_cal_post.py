@@ -216,6 +216,16 @@ def test_record_without_a_check_trial_fails(capsys, check_from):
     assert "quad_error_deg" in figures and "standby_mw" in figures
 
 
+# A cal_done pulse moves the held state's start into the check trial, where the detector is on.
+@pytest.mark.parametrize("name, message", [("v(hs)", "half step rises inside the check trial"),
+                                           ("v(cal_done)", "powered up again after cal_done")])
+def test_line_rising_in_the_check_trial_fails(name, message):
+    waves, control = full_record()
+    control[name][(control["time"] > 110e-9) & (control["time"] < 111e-9)] = SUPPLY
+    with pytest.raises(WaveformError, match=message):
+        cal_post.report(waves, control)
+
+
 def test_code_moving_in_the_check_trial_fails():
     waves, control = full_record()
     line = control["v(d0)"]

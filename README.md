@@ -110,6 +110,13 @@ stays off, no code line moves, and the swing, phase and supply current agree in 
 that window. The power counts the IP's own supply and its reference current, not the bench's
 buffer loads or the co-simulated logic.
 
+The same script reads the lead once more in the check trial, the last two-cycle trial at the final
+code with the half step off and the detector still on. Its last 10 ns before the power-down give
+the check lead, and `powerdown_shift_deg` is the held lead minus it, so it shows what the
+power-down alone does to the phase. A record without a check trial of at least 15 ns fails the
+run. `standby_mw` is the supply power from the start of the record until en rises, with the logic
+in reset, counted as the power after calibration is.
+
 ## Layout
 
 ![qcore layout](doc/qcore_layout.png)
@@ -248,7 +255,7 @@ model, the layout and its extraction, runs `make test` and both sign-offs, and p
 Design benches outside the sign-off are make targets with `CORNER=tt|slow_cold|fast_hot`:
 `trim-codes`, `coupling-ac`, `tank-ac`, `comparator-bench`, `detector-bench`, `detector-cin`,
 `detector-load`, `offsets`, `offset-groups`, `wrong-rotation` and `seeds`, and without a corner
-`asymmetry-sweep`, `flow`, `reset-test`, `logic-bench` and `plots`. `make model-card` writes the
+`asymmetry-sweep`, `asymmetry-cal`, `cal-mc`, `flow`, `reset-test`, `logic-bench` and `plots`. `make model-card` writes the
 logic bench's model card from the model bench at tt, and `make datasheet-table RUN=commit` the
 datasheet's table from a whole sign-off run. `design/model_crossings.py` runs the model and
 phase-noise benches at the crossings. They run in `build/design/` on the schematic, except
@@ -295,7 +302,9 @@ about 150 CPU-seconds a corner (about 60 of them in the transistor core), the ph
 about 90, the flow 74 (61 s of wall time on 2 cores), the logic bench 13 and the reset test 6.
 Each bench's `minutes` keeps at least 2.5 times its slowest run in that sign-off (phase_noise
 92 s of wall time against 8 minutes). `make asymmetry-sweep` is outside CI: 26 model bench runs,
-4,437 CPU-seconds on f7ce0f8.
+4,437 CPU-seconds on f7ce0f8. `make asymmetry-cal` (42 cal runs) and `make cal-mc` (42, with
+the two runs without mismatch) are outside CI as well, at about 200 CPU-seconds a run, so each
+takes about 70 minutes with the default two runs at once.
 
 The whole `.ci/run`, in a fresh clone of 49942a2 with CI=true, passed in 13 minutes 16 seconds
 on the same 8-core machine and used 4,474 CPU-seconds of user time, 6.7 first-cut cal runs, build
