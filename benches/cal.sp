@@ -20,7 +20,7 @@ Rrst rst_src rst_n 50
 Ven en_src 0 pwl(0 0 1.5n 0 1.6n {vdd})
 Ren en_src en 50
 
-Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
+Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd chop hold cmp vdd 0 berquadcal
 Xdoneload cal_done vddb 0 cmos_load
 
 * test asymmetry
@@ -38,12 +38,13 @@ XCasym qp qn cap_cmim w={side} l={side}
 .if (logic > 0)
 Ain [clk rst_n en cmp] [clk_d rst_n_d en_d cmp_d] logic_in
 Alogic [clk_d rst_n_d en_d cmp_d]
-+ [code4_x code3_d code2_d code1_d code0_d cal_done_d det_pd_x half_en_d] sar_cal_logic
++ [code4_x code3_d code2_d code1_d code0_d cal_done_d det_pd_x half_en_d chop_d hold_d]
++ sar_cal_logic
 Acode4_inv code4_x code4_d reset_inverter
 Adet_pd_inv det_pd_x det_pd_d reset_inverter
 .model reset_inverter d_inverter rise_delay=10p fall_delay=10p
-Aout [code4_d code3_d code2_d code1_d code0_d cal_done_d det_pd_d half_en_d]
-+ [d4 d3 d2 d1 d0 cal_done pd hs] logic_out
+Aout [code4_d code3_d code2_d code1_d code0_d cal_done_d det_pd_d half_en_d chop_d hold_d]
++ [d4 d3 d2 d1 d0 cal_done pd hs chop hold] logic_out
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=60p t_fall=60p
 .model sar_cal_logic d_cosim simulation="ivlng" sim_args=["sar_cal.vvp"] delay=100p
@@ -56,6 +57,8 @@ Rd0 d0 0 10k
 Rdone cal_done 0 10k
 Rpd pd vdd 10k
 Rhs hs 0 10k
+Rchop chop 0 10k
+Rhold hold 0 10k
 .endif
 
 .control
@@ -83,7 +86,7 @@ save v(ip) v(in) v(qp) v(qn) v(en) v(pd) v(hs) v(cal_done) v(d4) v(d3) v(d2) v(d
 * breakpoints go with it. Holding it to the end moved the calibrated phase by under 0.001
 * degrees and the frequency by 0.01% at slow_cold.
 stop when time > 12n
-tran 4.5p 130n 0 4.5p
+tran 4.5p 138n 0 4.5p
 alter @IkickI[trrandom] = [ 2 1 0 0 0 ]
 alter @IkickQ[trrandom] = [ 2 1 0 0 0 ]
 delete all

@@ -274,15 +274,17 @@ cut's calibration run on the same machine, each run alone, one after the other:
 | Cal bench now, extracted qcore with parallel sub-units merged (`signoff sim ... --samples 0`, a777ba6) | 204.5 s | 30.8% |
 
 That is inside the budget of 35%. The first cut spent its time on 129,551 time points, most of
-them forced by the kick's breakpoints every 10 ps. The bench now holds each kick draw for
-100 ps and stops the kick at 12 ns, once the tanks have started, takes trapezoidal steps of at
-most 4.5 ps with reltol 1e-3, abstol 1e-9 and vntol 1e-5, and ends at 130 ns, the least that
-leaves 10 ns of held state after cal_done. The extraction's parallel MOS sub-units are merged,
-either way round. Profiled at slow_cold before the bank's columns were regrouped, a run had
-1,370 equations, took about 3.8 Newton iterations a time point and spent 84% of its time
-loading the devices. The same pair of
-runs with two other simulations on the machine gave 681.9 s for the first cut and 195.4 s for
-the bench at 5 ps steps (28.7%).
+them forced by the kick's breakpoints every 10 ps. The bench now holds each kick draw for 100 ps
+and stops the kick at 12 ns, once the tanks have started, takes trapezoidal steps of at most
+4.5 ps with reltol 1e-3, abstol 1e-9 and vntol 1e-5, and ends at 138 ns, the least that leaves
+10 ns of held state after cal_done now that the check trial puts cal_done at about 122 ns. The
+figures above were timed with the record ending at 130 ns, and 8 ns more of the held state
+should add about 6%, which is 32.7% of the first cut's cost (estimated, not run). The
+extraction's parallel MOS sub-units are merged, either way round. Profiled at slow_cold before
+the bank's columns were regrouped, a run had 1,370 equations, took about 3.8 Newton iterations a
+time point and spent 84% of its time loading the devices. The same pair of runs with two other
+simulations on the machine gave 681.9 s for the first cut and 195.4 s for the bench at 5 ps
+steps (28.7%).
 
 The cheaper settings were checked on the final circuit (a777ba6's circuit, extracted qcore) at
 slow_cold with +2% on tank I. The same cal bench with the first cut's settings (gear, reltol
