@@ -16,18 +16,15 @@ set_load 0.005 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 2.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports cmp]
 
-# Enable
-# en is asynchronous and enters only the two-register synchroniser. Its hold check is removed, and
-# the path to the first stage keeps a bound of a quarter period without the clock's latency.
-set_input_delay -clock clk 0.0 [get_ports en]
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports en]
-set_false_path -hold -from [get_ports en]
-
-# Reset
-# rst_n is asserted asynchronously. Its release is taken to come from a reset synchroniser on clk,
-# so recovery and removal are timed against this input delay.
-set_input_delay -clock clk -max 2.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.2 [get_ports rst_n]
+# Enable and reset
+# en and rst_n are asynchronous and meet only at the clear of the two-register enable
+# synchroniser, whose second stage retimes their release. Their removal checks are dropped, and
+# the path to the clear keeps a bound of a quarter period without the clock's latency. The
+# synchroniser's output clears the sequencer on clk, so its recovery and removal are timed as
+# they stand.
+set_input_delay -clock clk 0.0 [get_ports {en rst_n}]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports {en rst_n}]
+set_false_path -hold -from [get_ports {en rst_n}]
 
 # Switch gates
 set_output_delay -clock clk -max 1.0 [all_outputs]

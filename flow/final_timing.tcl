@@ -8,6 +8,9 @@ foreach name {FLOW_CORNER FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_SPEF FLOW_REPORT} 
 set corner $::env(FLOW_CORNER)
 
 # Design and constraints
+# Recovery and removal are checked by default, and the switch is set here so that no setting
+# elsewhere can drop them.
+set sta_recovery_removal_checks_enabled 1
 read_liberty $::env(FLOW_LIBERTY)
 read_db $::env(FLOW_ODB)
 read_sdc $::env(FLOW_SDC)
@@ -36,6 +39,18 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators > $report.e
 # Figures
 puts "FLOW-FIGURE setup_slack_${corner}_ns [format %.4f [sta::worst_slack -max]]"
 puts "FLOW-FIGURE hold_slack_${corner}_ns [format %.4f [sta::worst_slack -min]]"
+
+# Recovery and removal
+# The enable synchroniser's output clears the sequencer, so both checks must be present.
+foreach {check delay} {recovery max removal min} {
+  set ends [find_timing_paths -path_delay $delay -path_group asynchronous -group_path_count 1]
+  if { [llength $ends] == 0 } {
+    puts "FLOW-ERROR no $check check at $corner"
+    exit 1
+  }
+  set slack [sta::time_sta_ui [[lindex $ends 0] slack]]
+  puts "FLOW-FIGURE ${check}_slack_${corner}_ns [format %.4f $slack]"
+}
 
 # Areas
 # Fill cells are physical only and stay out of the cell area.

@@ -136,7 +136,8 @@ def corner_timing(corner, liberty, run_dir):
                         + " ".join(drivers[:10]))
 
     figures = {name: float(value) for name, value in FIGURE.findall(output)}
-    for name in (f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns", "cell_area_um2",
+    for name in (f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns",
+                 f"recovery_slack_{corner}_ns", f"removal_slack_{corner}_ns", "cell_area_um2",
                  "core_area_um2"):
         if name not in figures:
             raise FlowError(f"{name} is missing from {log}")
@@ -182,8 +183,8 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     for corner in LIBERTY:
-        print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
+        for check in ("setup", "hold", "recovery", "removal"):
+            print(f"{check}_slack_{corner}_ns = {figures[f'{check}_slack_{corner}_ns']:.4f}")
         print(f"electrical_violations_{corner} = {figures[f'electrical_violations_{corner}']}")
     print(f"route_violations = {figures['route_violations']}")
     print(f"cell_area_um2 = {figures['cell_area_um2']:.2f}")

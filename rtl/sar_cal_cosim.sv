@@ -9,7 +9,9 @@ module sar_cal_cosim (
     output logic [4:0] code_x,
     output logic       cal_done,
     output logic       det_pd_n,
-    output logic       half_en
+    output logic       half_en,
+    output logic       chop,
+    output logic       hold
 );
 
   // ngspice solves its operating point before Icarus drives any output, and
@@ -24,9 +26,9 @@ module sar_cal_cosim (
   assign det_pd_n = ~det_pd;
 
   // The Icarus shim writes 0 to every input before any process waits on it,
-  // so a reset held low from time 0 gives no negedge and the flip-flops stay
-  // unknown. We hold the internal reset high for one delta cycle to make that
-  // edge at time 0.
+  // so en and rst_n held low from time 0 give no negedge and the flip-flops
+  // stay unknown. We hold both high for one delta cycle to make that edge at
+  // time 0.
   logic boot = 1'b1;
 
   initial #0 boot = 1'b0;
@@ -34,12 +36,14 @@ module sar_cal_cosim (
   sar_cal core (
       .clk     (clk),
       .rst_n   (rst_n | boot),
-      .en      (en),
+      .en      (en | boot),
       .cmp     (cmp),
       .code    (code),
       .cal_done(cal_done),
       .det_pd  (det_pd),
-      .half_en (half_en)
+      .half_en (half_en),
+      .chop    (chop),
+      .hold    (hold)
   );
 
 endmodule

@@ -7,7 +7,7 @@
 // order, most significant bit first.
 module sar_cal_vl (
     input  logic [3:0] inputs,
-    output logic [7:0] outputs
+    output logic [9:0] outputs
 );
 
   logic       clk;
@@ -18,9 +18,11 @@ module sar_cal_vl (
   logic       cal_done;
   logic       det_pd;
   logic       half_en;
+  logic       chop;
+  logic       hold;
 
   assign {clk, rst_n, en, cmp} = inputs;
-  assign outputs = {code, cal_done, det_pd, half_en};
+  assign outputs = {code, cal_done, det_pd, half_en, chop, hold};
 
   sar_cal core (
       .clk     (clk),
@@ -30,7 +32,9 @@ module sar_cal_vl (
       .code    (code),
       .cal_done(cal_done),
       .det_pd  (det_pd),
-      .half_en (half_en)
+      .half_en (half_en),
+      .chop    (chop),
+      .hold    (hold)
   );
 
 endmodule

@@ -14,8 +14,8 @@ RTL = ROOT / "rtl" / "sar_cal.sv"
 FLOW_CONFIG = ROOT / "flow" / "config.mk"
 DEFAULT_RUN = ROOT / "build" / "flow" / "reset"
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
-OUTPUT_BITS = 8
-SAMPLES = 24
+OUTPUT_BITS = 10
+SAMPLES = 60
 PLANTED_REGISTER = "cal_done"
 SIMULATION_SECONDS = 120
 SYNTHESIS_SECONDS = 300
@@ -50,7 +50,8 @@ def simulate(sources, folder, name):
     (folder / f"{name}.log").write_text(compiled + output)
 
     results = dict(RESULT.findall(output))
-    for key in ("unknown_before_reset", "midrun_in_trials", "samples", "unknown_outputs", "trace"):
+    for key in ("unknown_before_reset", "midrun_in_trials", "drop_in_trials", "samples",
+                "unknown_outputs", "en_drop_errors", "trace"):
         if key not in results:
             raise ResetTestError(f"the {name} test printed no {key} line, see {folder / name}.log")
 
@@ -61,10 +62,20 @@ def simulate(sources, folder, name):
                              "initialises the registers")
     if results["midrun_in_trials"] != "1":
         raise ResetTestError(f"the mid-run reset of the {name} test missed the bit trials")
+    if results["drop_in_trials"] != "1":
+        raise ResetTestError(f"the short drop of en in the {name} test missed the bit trials")
     if results["samples"] != str(SAMPLES):
         raise ResetTestError(f"the {name} test took {results['samples']} samples, not {SAMPLES}")
     results["unknown_outputs"] = int(results["unknown_outputs"])
+    results["en_drop_errors"] = int(results["en_drop_errors"])
     return results
+
+
+def require_restart(results, name, folder):
+    """Fail unless both short drops of en cleared the outputs and restarted the search."""
+    if results["en_drop_errors"] != 0:
+        raise ResetTestError(f"{results['en_drop_errors']} errors after the short drops of en in "
+                             f"the {name} test, see {folder / name}.log")
 
 
 def plant(source, register):
@@ -75,7 +86,7 @@ def plant(source, register):
     depth = None
     for index, line in enumerate(lines):
         if depth is None:
-            if re.search(r"\bif\s*\(\s*!\s*rst_n\s*\)\s*begin\b", line):
+            if re.search(r"\bif\s*\(\s*!\s*\w+\s*\)\s*begin\b", line):
                 depth = 1
             continue
         if assignment.match(line):
@@ -172,6 +183,7 @@ def main():
 
     try:
         rtl = simulate([RTL], run_dir / "rtl", "rtl")
+        require_restart(rtl, "rtl", run_dir / "rtl")
 
         # Self-test of the counting
         planted = planted_count(run_dir)
@@ -184,6 +196,7 @@ def main():
             netlist = gate_netlist(run_dir)
             models = cell_models(run_dir / "gates")
             gates = simulate([netlist] + models, run_dir / "gates", "gates")
+            require_restart(gates, "gates", run_dir / "gates")
             planted_gates = planted_gates_count(run_dir, netlist, models)
             if planted_gates == 0:
                 raise ResetTestError("the planted netlist without the reset of "

@@ -18,9 +18,23 @@ def test_rtl_gives_no_unknown_output(tmp_path):
     assert results["unknown_outputs"] == 0
 
 
-@pytest.mark.parametrize("register", ["cal_done", "code", "det_pd", "half_en"])
+@pytest.mark.parametrize("register", ["cal_done", "code", "det_pd", "half_en", "chop", "hold"])
 def test_planted_register_is_counted(tmp_path, register):
     assert reset_test.planted_count(tmp_path, register) > 0
+
+
+def test_enable_sampled_on_the_clock_fails_the_drop(tmp_path):
+    # en taken through the synchroniser's data input, and only rst_n on its clear, misses a drop
+    # between two edges
+    source = reset_test.RTL.read_text()
+    source = source.replace("assign sync_clear_n = rst_n & en;", "assign sync_clear_n = rst_n;")
+    source = source.replace("en_meta <= 1'b1;", "en_meta <= en;")
+    copy = tmp_path / "sar_cal.sv"
+    copy.write_text(source)
+    results = reset_test.simulate([copy], tmp_path, "sampled")
+    assert results["en_drop_errors"] > 0
+    with pytest.raises(reset_test.ResetTestError):
+        reset_test.require_restart(results, "sampled", tmp_path)
 
 
 def test_plant_removes_exactly_one_line():

@@ -41,7 +41,7 @@ def test_sar_cal_tb(tmp_path):
     latency = re.findall(r"cal_done at rising edge (\d+) after en, ([\d.]+) ns", output)
     assert len(latency) == 2, output[-2000:]
     for edge, delay in latency:
-        assert int(edge) == 15 and float(delay) <= 128.0
+        assert int(edge) == 16 and float(delay) <= 150.0
 
 
 def test_cosim_top_compiles(tmp_path):
