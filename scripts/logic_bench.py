@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: sar_cal co-simulated against the qvco model over a sweep of tank asymmetry."""
+"""Logic bench: sar_cal co-simulated against the qvco model and a chopped detector over a sweep of
+tank asymmetry."""
 import argparse
 import concurrent.futures
 import math
@@ -20,21 +21,49 @@ CARD = ROOT / "benches" / "qvco_tt.inc"
 IMAGE = ROOT / "build" / "logic" / "verilator" / "sar_cal_vl.so"
 OSDI = ROOT / "build" / "model" / "qvco.osdi"
 
+# Detector and comparator card
+# Phases are in degrees of input phase at the decision that the logic uses.
+DETECTOR = {
+    # time constant of the detector output (benches/detector.sp at tt and slow_cold)
+    "settle_tau_ns": {"tt": 1.2, "slow_cold": 2.0},
+    # share of the previous phase step left at the decision (detector.residue_pct, tt)
+    "residue": 0.03,
+    # drift at the first decision, 20 ns after pd falls, and its decay (detector.wakeup_deg, tt)
+    "wakeup_deg": 0.1,
+    "wakeup_after_ns": 20.0,
+    "wakeup_tau_ns": 10.0,
+    # offset of detector and comparator together (offset.offset_deg, 30 seeds at tt)
+    "offset_mean_deg": 0.0,
+    "offset_sigma_deg": 0.25,
+    # offset that the chopping cancels, the detector and comparator before chopping
+    # (make offsets at tt, a777ba6)
+    "cancelled_sigma_deg": 1.78,
+    # comparator input noise, rms (make comparator-bench at tt)
+    "noise_deg": 0.02,
+}
+
 REFERENCE_STEPS = 15.5
 TOP_CODE = 31
-RUNS = 45
+RUNS = 200
 FIRST_NULL = -4.37
 LAST_NULL = 35.23
-OFFSET_SIGMA_DEG = 1.78
-OFFSET_SEED = 1789
+DRAW_SEED = 1789
 CAL_DONE_LIMIT_NS = 150.0
-CODE_TOLERANCE_STEPS = 1.0
+SEARCH_DECISIONS = 5
+NOISE_SIGMAS = 4.0
 JOBS = 2
+
+# Clock of the deck: rising edges at 2 + 8k ns. Each cycle's noise draw starts 1 ns after its
+# rising edge, well before the falling edge that uses it.
+CLOCK_PERIOD_NS = 8.0
+FIRST_EDGE_NS = 2.0
+NOISE_STEP_NS = 1.0
+STOP_NS = 140.0
 
 # Null grid of the model alone
 COARSE_TRIMS = np.linspace(-0.1, 0.1, 21)
 FINE_HALF_SPAN_STEPS = 37.0
-FINE_STEP_STEPS = 0.5
+FINE_STEP_STEPS = 1.0
 SETTLE_EARLY_NS = 60.0
 SETTLE_LATE_NS = 80.0
 SETTLE_TOLERANCE_DEG = 0.01
@@ -44,9 +73,9 @@ HOLD_MARGIN_NS = 0.2
 LEVEL_LOW = 0.1
 LEVEL_HIGH = 0.9
 
-COLUMNS = ["time", "v(clk)", "v(en)", "v(cal_done)", "v(det_pd)", "v(half_en)", "v(code4)",
-           "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)", "v(detector)", "v(lead)",
-           "v(trim)"]
+COLUMNS = ["time", "v(clk)", "v(en)", "v(cal_done)", "v(det_pd)", "v(half_en)", "v(chop)",
+           "v(hold)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(cmp)",
+           "v(decide)", "v(lead)"]
 CODE_COLUMNS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 
 
@@ -89,8 +118,60 @@ def code_at(record, index, vdd):
                for bit, name in enumerate(CODE_COLUMNS))
 
 
-def judge(record, null_code, vdd):
-    """Check one run against its null. Returns the figures and the list of faults found."""
+def falling_times(time, wave, level):
+    """Times where wave falls through level, by linear interpolation."""
+    above = wave >= level
+    found = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (wave[found] - level) / (wave[found] - wave[found + 1])
+    return time[found] + fraction * (time[found + 1] - time[found])
+
+
+def phase_b_decisions(record, vdd):
+    """Falling clock edges of phase B with the detector up, as (time, code) pairs."""
+    time = record["time"]
+    decisions = []
+    for moment in falling_times(time, record["v(clk)"], 0.5 * vdd):
+        index = int(np.searchsorted(time, moment))
+        if record["v(hold)"][index] > 0.5 * vdd and record["v(det_pd)"][index] < 0.5 * vdd:
+            decisions.append((moment, code_at(record, index, vdd)))
+    return decisions
+
+
+def search_decisions(record, vdd):
+    """Decisions of the five bit trials, which are all but the check trial's."""
+    return phase_b_decisions(record, vdd)[:SEARCH_DECISIONS]
+
+
+def decision_guards_deg(errors_deg, times_ns, pd_fall_ns, settle_tau_ns):
+    """Shift of each search decision that the card allows, in degrees.
+
+    errors_deg are the steady errors at the trial codes with the half step on and the offset
+    added, one for each decision. The residue carries a share of the step from the previous trial,
+    the detector's own settling leaves the phase-A step's tail at the end of phase A, and the
+    wake-up drift and the noise add to every decision.
+    """
+    card = DETECTOR
+    guards = []
+    for index, (error, moment) in enumerate(zip(errors_deg, times_ns)):
+        since = moment - pd_fall_ns - card["wakeup_after_ns"]
+        guard = NOISE_SIGMAS * card["noise_deg"]
+        guard += card["wakeup_deg"] * math.exp(-since / card["wakeup_tau_ns"])
+        if index > 0:
+            previous = errors_deg[index - 1]
+            guard += card["residue"] * abs(error - previous)
+            guard += math.exp(-CLOCK_PERIOD_NS / settle_tau_ns) * abs(error + previous) / 2
+        guards.append(guard)
+    return guards
+
+
+def judge(record, null_code, vdd, guards=None):
+    """Check one run against its null. Returns the figures and the list of faults found.
+
+    The final code must be the code nearest the null. A null close to the boundary between two
+    codes may end on the other one of them, when it lies within the guard of the trial that
+    decided that boundary. guards maps a trial code to its guard in steps.
+    """
+    guards = guards or {}
     time = record["time"]
     faults = []
 
@@ -106,10 +187,19 @@ def judge(record, null_code, vdd):
         if cal_done_ns > CAL_DONE_LIMIT_NS:
             faults.append(f"cal_done {cal_done_ns:.1f} ns after en")
 
+    decisions = phase_b_decisions(record, vdd)
+    if len(decisions) != SEARCH_DECISIONS + 1:
+        faults.append(f"{len(decisions)} decisions in phase B, not {SEARCH_DECISIONS + 1}")
+
     final_code = code_at(record, -1, vdd)
     code_error = final_code - null_code
-    if abs(code_error) > CODE_TOLERANCE_STEPS:
-        faults.append(f"code {final_code} against null {null_code:.2f}")
+    nearest = min(max(int(math.floor(null_code + 0.5)), 0), TOP_CODE)
+    guard_steps = 0.0
+    if final_code != nearest:
+        boundary = max(final_code, nearest)
+        guard_steps = guards.get(boundary, 0.0)
+        if abs(final_code - nearest) != 1 or abs(null_code - (boundary - 0.5)) > guard_steps:
+            faults.append(f"code {final_code} against null {null_code:.2f}")
 
     if done_rise is not None:
         held = time >= done_rise + HOLD_MARGIN_NS * 1e-9
@@ -128,12 +218,14 @@ def judge(record, null_code, vdd):
                 faults.append("detector not down after cal_done")
             if not low("v(half_en)"):
                 faults.append("half_en not low after cal_done")
+            if not (low("v(chop)") and low("v(hold)")):
+                faults.append("chop or hold not low after cal_done")
             moved = [name for name in CODE_COLUMNS if not (low(name) or high(name))]
             if moved:
                 faults.append("code moved after cal_done (" + " ".join(moved) + ")")
 
     return {"final_code": final_code, "code_error": code_error, "cal_done_ns": cal_done_ns,
-            "faults": faults}
+            "guard_steps": guard_steps, "faults": faults}
 
 
 def crossing(xs, ys):
@@ -226,29 +318,70 @@ def zero_offset_null(trims, errors):
     return trim
 
 
-def offsets(count):
-    draw = OFFSET_SIGMA_DEG * np.random.default_rng(OFFSET_SEED).standard_normal(count)
-    draw[::4] = 0.0
-    return draw
+def error_at(trims, errors_deg, asym, code, lsb):
+    """Steady error of the model in degrees at a code, which may carry the half step."""
+    value = float(np.interp(asym + lsb * (code - REFERENCE_STEPS), trims, errors_deg))
+    if not math.isfinite(value):
+        raise BenchError(f"the model did not settle at code {code} at asym {asym:+.5f}")
+    return value
 
 
-def make_deck(template, asym, offset_deg):
-    text = template.replace("$ROOT", str(ROOT))
-    text, count = re.subn(r"^\.param asym=\S+ offset_deg=\S+$",
-                          f".param asym={asym:.7f} offset_deg={offset_deg:.4f}", text,
-                          flags=re.MULTILINE)
+def draws(count):
+    """Asymmetry targets, offsets, detector corners and noise seeds of every run, from fixed seeds."""
+    generator = np.random.default_rng(DRAW_SEED)
+    normal = generator.standard_normal((count, 2))
+    corners = list(DETECTOR["settle_tau_ns"])
+    runs = []
+    for index, target in enumerate(np.linspace(FIRST_NULL, LAST_NULL, count)):
+        runs.append({
+            "target": float(target),
+            "offset_deg": DETECTOR["offset_mean_deg"] + DETECTOR["offset_sigma_deg"] * normal[index, 0],
+            "cancelled_deg": DETECTOR["cancelled_sigma_deg"] * normal[index, 1],
+            "corner": corners[index % len(corners)],
+            "noise_seed": DRAW_SEED + 1 + index,
+        })
+    return runs
+
+
+def noise_source(seed):
+    """PWL line of the comparator input noise, one draw for each clock cycle."""
+    cycles = int(STOP_NS // CLOCK_PERIOD_NS) + 1
+    values = DETECTOR["noise_deg"] * np.random.default_rng(seed).standard_normal(cycles)
+    points = [(0.0, values[0])]
+    for cycle in range(1, cycles):
+        start = FIRST_EDGE_NS + CLOCK_PERIOD_NS * (cycle - 1) + NOISE_STEP_NS
+        points += [(start, values[cycle - 1]), (start + 0.01, values[cycle])]
+    return "Vnoise noise 0 pwl(" + " ".join(f"{moment:g}n {value:.6f}" for moment, value in points) + ")"
+
+
+def replace_line(text, pattern, line):
+    text, count = re.subn(pattern, line.replace("\\", "\\\\"), text, flags=re.MULTILINE)
     if count != 1:
-        raise BenchError("benches/logic.sp has no single .param asym= offset_deg= line")
+        raise BenchError(f"benches/logic.sp has no single line matching {pattern}")
     return text
 
 
-def simulate(template, folder, asym, offset_deg):
+def make_deck(template, asym, run):
+    card = DETECTOR
+    drift = card["wakeup_deg"] * math.exp(card["wakeup_after_ns"] / card["wakeup_tau_ns"])
+    text = template.replace("$ROOT", str(ROOT))
+    text = replace_line(text, r"^\.param asym=.*$",
+                        f".param asym={asym:.7f} offset_deg={run['offset_deg']:.4f} "
+                        f"cancelled_deg={run['cancelled_deg']:.4f} "
+                        f"settle_tau={card['settle_tau_ns'][run['corner']]}n")
+    text = replace_line(text, r"^\.param residue=.*$",
+                        f".param residue={card['residue']} drift_deg={drift:.5f} "
+                        f"wake_tau={card['wakeup_tau_ns']}n")
+    return replace_line(text, r"^Vnoise noise 0 .*$", noise_source(run["noise_seed"]))
+
+
+def simulate(template, folder, asym, run, image):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "logic.sp").write_text(make_deck(template, asym, offset_deg))
+    (folder / "logic.sp").write_text(make_deck(template, asym, run))
     link = folder / "sar_cal_vl.so"
     if link.is_symlink() or link.exists():
         link.unlink()
-    link.symlink_to(IMAGE)
+    link.symlink_to(image)
     for stale in ("logic.txt", "run.log"):
         (folder / stale).unlink(missing_ok=True)
     with open(folder / "run.log", "w") as log:
@@ -264,7 +397,8 @@ def simulate(template, folder, asym, offset_deg):
 
 
 def build_image():
-    result = subprocess.run(["make", "--no-print-directory", "-s", "logic-image"], cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(["make", "--no-print-directory", "-s", "logic-image"], cwd=ROOT,
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("make logic-image failed:\n" + result.stdout + result.stderr)
 
@@ -274,6 +408,8 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR",
                                                         str(ROOT / "build" / "logic" / "bench")))
     parser.add_argument("--runs", type=int, default=RUNS)
+    parser.add_argument("--image", help="a Verilator image built elsewhere, in place of make "
+                                        "logic-image")
     arguments = parser.parse_args()
     folder = pathlib.Path(arguments.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -281,7 +417,13 @@ def main():
     for needed in (DECK, CARD, ROOT / "rtl" / "sar_cal.sv", ROOT / "model" / "qvco.va"):
         if not needed.is_file():
             raise BenchError(f"missing {needed}")
-    build_image()
+    if arguments.image:
+        image = pathlib.Path(arguments.image).resolve()
+        if not image.is_file():
+            raise BenchError(f"missing {image}")
+    else:
+        build_image()
+        image = IMAGE
     template = DECK.read_text()
     vdd = deck_param(template, "vdd")
     lsb = deck_param(template, "lsb")
@@ -298,25 +440,55 @@ def main():
             grid.write(f"{trim:+.7f} {error:+.5f}\n")
 
     # runs
-    targets = np.linspace(FIRST_NULL, LAST_NULL, arguments.runs)
-    asymmetries = center + (REFERENCE_STEPS - targets) * lsb
-    draws = offsets(arguments.runs)
-    nulls = [find_null(trims, errors, asym, offset, lsb)
-             for asym, offset in zip(asymmetries, draws)]
+    plan = draws(arguments.runs)
+    asymmetries = [center + (REFERENCE_STEPS - run["target"]) * lsb for run in plan]
+    nulls = [find_null(trims, errors, asym, run["offset_deg"], lsb)
+             for asym, run in zip(asymmetries, plan)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = [pool.submit(simulate, template, folder / f"run{index:02d}", asym, offset)
-                   for index, (asym, offset) in enumerate(zip(asymmetries, draws))]
+        futures = [pool.submit(simulate, template, folder / f"run{index:03d}", asym, run, image)
+                   for index, (asym, run) in enumerate(zip(asymmetries, plan))]
         records = [future.result() for future in futures]
 
     # judgement
-    results = [judge(record, null, vdd) for record, null in zip(records, nulls)]
+    # Each trial's guard is what the card lets its decision move by, in steps at the null.
     lines = []
-    for index, (asym, offset, null, result) in enumerate(zip(asymmetries, draws, nulls, results)):
+    results = []
+    inside_errors = []
+    guarded = 0
+    for index, (asym, run, null, record) in enumerate(zip(asymmetries, plan, nulls, records)):
+        decisions = search_decisions(record, vdd)
+        guards = {}
+        if decisions:
+            trial_errors = [error_at(trims, errors, asym, code - 0.5, lsb) + run["offset_deg"]
+                            for _, code in decisions]
+            pd_fall = falling_times(record["time"], record["v(det_pd)"], 0.5 * vdd)
+            if pd_fall.size == 0:
+                raise BenchError(f"run{index:03d}: det_pd never fell")
+            guards_deg = decision_guards_deg(trial_errors,
+                                             [moment * 1e9 for moment, _ in decisions],
+                                             pd_fall[0] * 1e9,
+                                             DETECTOR["settle_tau_ns"][run["corner"]])
+            slope = abs(error_at(trims, errors, asym, null + 0.5, lsb)
+                        - error_at(trims, errors, asym, null - 0.5, lsb))
+            guards = {int(code): guard / slope for (_, code), guard in zip(decisions, guards_deg)}
+        result = judge(record, null, vdd, guards)
+        result["error_deg"] = error_at(trims, errors, asym, result["final_code"], lsb)
+        results.append(result)
+        if result["guard_steps"] > 0 and not result["faults"]:
+            guarded += 1
+        if 0.0 < null < TOP_CODE:
+            inside_errors.append(result["error_deg"])
         verdict = "pass" if not result["faults"] else "FAIL " + "; ".join(result["faults"])
-        lines.append(f"run{index:02d} asym={asym:+.6f} offset_deg={offset:+.3f} null={null:.2f} "
-                     f"code={result['final_code']} error_steps={result['code_error']:+.2f} "
+        lines.append(f"run{index:03d} asym={asym:+.6f} offset_deg={run['offset_deg']:+.3f} "
+                     f"cancelled_deg={run['cancelled_deg']:+.3f} corner={run['corner']} "
+                     f"null={null:.2f} code={result['final_code']} "
+                     f"error_steps={result['code_error']:+.2f} guard_steps={result['guard_steps']:.3f} "
+                     f"error_deg={result['error_deg']:+.3f} "
                      f"cal_done_ns={result['cal_done_ns']:.2f} {verdict}")
     (folder / "logic_runs.txt").write_text("\n".join(lines) + "\n")
+    if not inside_errors:
+        raise BenchError("no run has its null inside the code range")
+    inside_errors = np.array(inside_errors)
 
     failures = sum(1 for result in results if result["faults"])
     for line in lines:
@@ -324,8 +496,14 @@ def main():
             print(line)
     print(f"failures = {failures}")
     print(f"runs = {len(results)}")
+    print(f"runs_inside = {inside_errors.size}")
+    print(f"guarded_runs = {guarded}")
     print(f"worst_code_error_steps = {max(abs(r['code_error']) for r in results):.3f}")
     print(f"cal_done_max_ns = {max(r['cal_done_ns'] for r in results):.2f}")
+    # 3 sigma is taken about zero, so the mean counts in it.
+    print(f"error_mean_deg = {inside_errors.mean():.4f}")
+    print(f"error_3sigma_deg = {3 * math.sqrt(np.mean(inside_errors ** 2)):.4f}")
+    print(f"error_worst_deg = {np.max(np.abs(inside_errors)):.4f}")
 
 
 if __name__ == "__main__":
