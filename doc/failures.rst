@@ -386,3 +386,28 @@ returns. Driving the replica's switch from a node lifted by vbp halved the late 
 26.79 ns. Adding 1.2 um cross caps in the comparator cut the kick to 69 mV (26.54 ns), and 5 um
 output filter caps to 33 mV (26.25 ns). None was kept, since the kick needs a comparator of its
 own design.
+
+Synthesis refused two asynchronous clears
+-----------------------------------------
+The enable synchroniser was first written with negedge rst_n and negedge en in its event list,
+cleared while either is low, so that a fall of rst_n is an edge even with en already low. The
+slang front end of the flow's yosys stops on that ("multiple asynchronous loads unsupported"). The
+clear is now one net, rst_n and en, which the gate netlist carries as an and gate.
+
+Synchroniser left unknown in the RTL from time zero
+---------------------------------------------------
+With en low from time 0, the clear (rst_n and en) was low from the start and never fell, so in
+the RTL testbenches the flip-flops stayed unknown until the first clock edge, while the gate
+netlist's level-sensitive models were reset at once. The testbenches now hold en unknown until
+the reset, as it may be at power-up, so the clear falls with rst_n, and the Icarus co-simulation
+top holds en and rst_n high for one delta cycle.
+
+Half-step judge failed on the detector's residue
+------------------------------------------------
+With each final code judged strictly against the code nearest the offset-shifted null, 9 of the
+logic bench's 200 draws ended on the neighbour code, with nulls 0.01 to 0.12 steps from a
+boundary that an early trial decided. The card leaves 3% of the previous trial's phase step in
+every decision, and after the first trial that step is up to 8 codes, about 7.3 degrees, so the
+trial at the next level moves by up to 0.22 degrees. The wake-up drift moves the first decision
+by 0.1 degrees. The bench now allows the neighbour code only within the guard of the trial that
+decided that boundary, which the card's residue, settling, drift and noise set for each trial.

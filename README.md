@@ -30,7 +30,7 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
                                             │  └───────────────────────────────────────────┘
               ip,in,qp,qn ──► quad_detector ──► detp,detn ──► comparator ──► cmp
                                     ▲ pd                          ▲ pd, clk
- clk, rst_n, en ──► sar_cal (SystemVerilog) ──► code[4:0], cal_done, pd, hs
+ clk, rst_n, en ──► sar_cal (SystemVerilog) ──► code[4:0], cal_done, pd, hs, chop, hold
 ```
 
 | Block | File | Contents |
@@ -44,7 +44,7 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 | comparator | `cells/comparator.sp` | StrongARM with SR latch, fires on the falling clock edge, power-down |
 | qcore | `cells/qcore.sp`, `layout/qcore.py` | both cores, both coupling pairs, both banks, drawn common-centroid |
 | berquadcal | `cells/berquadcal.sp` | top level with inductors, bias, detector and comparator |
-| sar_cal | `rtl/sar_cal.sv` | enable synchroniser, midscale settle, five two-cycle bit trials, power-down and hold |
+| sar_cal | `rtl/sar_cal.sv` | enable synchroniser that en and rst_n clear at once, midscale wake-up, five bit trials over both chop states, a check trial at the final code, power-down and hold |
 | qvco | `model/qvco.va` | Verilog-A model of both tanks' amplitudes and the lead of I over Q, each tank, core and link with its own figures (OpenVAF, `make model`) |
 
 | Bench | Files | What it runs |
@@ -52,8 +52,8 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 | core, detector, cal | `benches/*.sp`, `scripts/core_post.py`, `scripts/cal_post.py` | the transistor benches of the sign-off |
 | model | `scripts/model_bench.py`, `benches/model/` | each tank's AC admittance, the drawn core driven one tank at a time, the model, and the transistor core with the asymmetry |
 | phase_noise | the same | the same block benches and `.noise` of the biased circuit, for the Leeson estimate |
-| logic | `scripts/logic_bench.py`, `benches/logic.sp`, `rtl/sar_cal_vl.sv` | sar_cal in Verilator through d_cosim against the model, a detector and comparator model with offsets, 45 asymmetries |
-| reset | `scripts/reset_test.py`, `benches/reset_tb.sv` | Icarus, every register unknown at the start, reset at power-up and mid-run, on the RTL and the synthesised netlist |
+| logic | `scripts/logic_bench.py`, `benches/logic.sp`, `rtl/sar_cal_vl.sv` | sar_cal in Verilator through d_cosim against the model and a chopped detector with correlated double sampling, 200 draws of asymmetry, offset and noise |
+| reset | `scripts/reset_test.py`, `benches/reset_tb.sv` | Icarus, every register unknown at the start, reset at power-up and mid-run, short drops of en, on the RTL and the synthesised netlist |
 | flow | `flow/` | the stock OpenROAD flow at 125 MHz, then OpenSTA at the slow and fast libraries with a 5% derate |
 
 ## Ports
@@ -152,6 +152,50 @@ step from 01111 to 10000 is 2.39 fF against a 1.67 fF LSB (a one-off deck on the
 at tt, not committed).
 
 ## Design notes
+
+### Calibration schedule
+
+Each bit is tried over two clock cycles, which are the two chop states of the detector. In
+phase A (chop and hold low) the code settles, and the comparator's series capacitors follow the
+detector output while its inputs are tied to the reference. In phase B (both high) the linear
+port is swapped and the inputs float, so the comparator sees twice the signal with the
+detector's offset gone. The comparator fires at every falling edge, and the register uses only
+the decision taken inside phase B. After bit 0 a check trial runs at the final code with the half
+step off, so that the cal bench can read the lead there with the detector still on. With en at
+1.5 ns and rising clock edges at 2 + 8k ns, as in the cal bench, the schedule is:
+
+| Rising edge (ns) | pd | half_en | chop, hold | What happens |
+|---|---|---|---|---|
+| 2, 10 | 1 | 0 | 0 | synchroniser |
+| 18 | 0 | 1 | 0 | detector wakes at midscale |
+| 26, 34 | 0 | 1 | 0, then 1 | bit 4, phase A and phase B (decision at 38 ns) |
+| 42 to 90 | 0 | 1 | 0, then 1 | bits 3 to 0, 16 ns each (decisions at 54, 70, 86 and 102 ns) |
+| 106, 114 | 0 | 0 | 0, then 1 | check trial at the final code |
+| 122 | 1 | 0 | 0 | cal_done rises and the state freezes |
+
+Any low level of en or rst_n clears the enable synchroniser at once, and the synchroniser's
+output clears the sequencer, so cal_done falls at once and a short drop of en between two edges
+restarts the search once en is back. Because rst_n reaches only the synchroniser, both inputs are
+asynchronous. The bridged outputs of the logic bench follow these edges by 0.19 ns, and cal_done
+comes 120.7 ns after en (`python3 scripts/logic_bench.py` on 95caf8c, model). The flow times the
+synchroniser's clear of the sequencer as recovery and removal checks.
+
+The logic bench runs the register against the model and a detector that is chopped and sampled
+as above. Its card, at the top of `scripts/logic_bench.py`, holds the detector's settling time
+constant at tt and slow_cold (the draws take them in turn), the share of the previous phase step
+left at the decision, the wake-up drift, the residual offset, the offset that the chopping
+cancels and the comparator's noise. Each of 200 draws has its own asymmetry (the null runs from
+-4.4 to 35.2 codes), offsets and noise. The final code must be the code nearest the null shifted
+by the draw's residual offset. A draw may end on the neighbour code only when the null lies
+within the guard of the trial that decided that boundary, which is what the card's residue,
+drift and noise (4 sigma) can move that decision by. For example, a null at 23.38 after a first
+trial 8 codes away may end on 24, since 3% of a 7.3 degree step moves the decision of the trial
+at 24 by 0.22 degrees. On 95caf8c all 200 draws pass, 10 of them on the neighbour code within
+their guard, and over the 157 draws whose null lies inside the code range the quadrature error
+after calibration is 0.06 degrees on average, 1.17 degrees at 3 sigma about zero and 0.87 at
+worst. A copy that truncates (half_en never on) fails 45 of the 200 draws and gives 1.81
+degrees at 3 sigma, and the planted inverted decision fails all 200. The bench takes 23
+CPU-seconds (19.5 user, 3.6 system) on this machine.
 
 ### Offset budget
 
