@@ -404,10 +404,11 @@ top holds en and rst_n high for one delta cycle.
 
 Half-step judge failed on the detector's residue
 ------------------------------------------------
-With each final code judged strictly against the code nearest the offset-shifted null, 9 of the
-logic bench's 200 draws ended on the neighbour code, with nulls 0.01 to 0.12 steps from a
-boundary that an early trial decided. The card leaves 3% of the previous trial's phase step in
-every decision, and after the first trial that step is up to 8 codes, about 7.3 degrees, so the
-trial at the next level moves by up to 0.22 degrees. The wake-up drift moves the first decision
-by 0.1 degrees. The bench now allows the neighbour code only within the guard of the trial that
-decided that boundary, which the card's residue, settling, drift and noise set for each trial.
+With each final code judged strictly against the code nearest the offset-shifted null, 10 of the
+logic bench's 200 draws (on 95caf8c) ended on the neighbour code, with nulls up to 0.12 steps
+from a boundary that an early trial decided. The card leaves 3% of the previous trial's phase
+step in every decision, and after the first trial that step is up to 8 codes, about 7.3 degrees,
+so the trial at the next level moves by up to 0.22 degrees. The wake-up drift moves the first
+decision by 0.1 degrees. The bench now allows the neighbour code only within the guard of the
+trial that decided that boundary, which the card's residue, settling, drift and noise set for
+each trial.
