@@ -8,7 +8,8 @@ core: berquadcal started from rest at midscale with the detector powered down
 
 Vdd vdd 0 {vdd}
 
-* enable, clock held low, code at 10000, half step off, detector and comparator down
+* enable, clock held low, code at 10000, half step off, detector and comparator down, chop and
+* hold low
 Ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 Ren en_src en 50
 Vclk clk_src 0 0
@@ -27,8 +28,12 @@ Vhs hs_src 0 0
 Rhs hs_src hs 50
 Vpd pd_src 0 {vdd}
 Rpd pd_src pd 50
+Vchop chop_src 0 0
+Rchop chop_src chop 50
+Vhold hold_src 0 0
+Rhold hold_src hold 50
 
-Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
+Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd chop hold cmp vdd 0 berquadcal
 Xcmpload cmp vddb 0 cmos_load
 
 * test asymmetry, off unless asym is set

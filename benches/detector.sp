@@ -1,7 +1,8 @@
-detector: gain at the weak swing with the comparator load, and the common-mode loop's phase margin
-.option method=gear reltol=1e-4
-.param fosc=5e9 amp=0.15 phi1=85 phi2=95 tstep=16n tramp=20p
-.csparam dphi={phi2-phi1}
+detector: gain, common-mode margin, phase-step residue and wake-up at the search's own instants
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
+.param fosc=5e9 amp=0.15 phi1=89 phi2=91 tstep=218.05n tramp=20p
+.csparam step_deg={phi2-phi1}
+.csparam supply={vdd}
 
 Vdd vdd 0 {vdd}
 Vdet vdd vdd_det 0
@@ -25,21 +26,31 @@ XRsin sin in 0 rppd w=2u l=0.7u b=0
 XRsqp sqp qp 0 rppd w=2u l=0.7u b=0
 XRsqn sqn qn 0 rppd w=2u l=0.7u b=0
 
+* clock and the logic's outputs
+* Rising clock edges at 2 + 8k ns as in the cal bench. The logic moves its outputs about 120 ps
+* after an edge with 60 ps ramps, as the cal bench's bridges do. pd falls at the 2 ns edge (the
+* cal bench's 18 ns edge), chop and hold rise at the start of each phase B (18, 34, ... ns) and
+* fall at the start of each phase A, and the code would move at 218 ns, where the phase steps.
+Vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
+Rclk clk_src clk 50
+Vpd pd_src 0 dc 0 pwl(0 {vdd} 2.12n {vdd} 2.18n 0)
+Rpd pd_src pd 50
+Vchop chop_src 0 pulse(0 {vdd} 18.12n 60p 60p 7.94n 16n)
+Rchop chop_src chop 50
+Vhold hold_src 0 pulse(0 {vdd} 18.12n 60p 60p 7.94n 16n)
+Rhold hold_src hold 50
+
 * detector as in quad_detector, with the common-mode loop opened by a Middlebrook probe
 * The deck includes the detector's file itself, since it instantiates the two halves and not
 * quad_detector. Vinj and Iinj carry AC only, so the transient sees the closed loop.
 .include $ROOT/cells/quad_detector.sp
-Vpd pd_src 0 0
-Rpd pd_src pd 50
-Xcore ip in qp qn detp detn pd pdb idet vdet ctl vcm vdd_det 0 quad_detector_core
-Xcmfb vcm ctl_amp pd pdb vdet idet vdd_det 0 quad_detector_cmfb
+Xcore ip in qp qn detp detn pd pdb chop idet ctl vcm vcmref vdd_det 0 quad_detector_core
+Xcmfb vcm ctl_amp vcmref pd pdb idet vdd_det 0 quad_detector_cmfb
 Vinj ctl ctl_amp dc 0 ac 0
 Iinj 0 ctl dc 0 ac 0
 
-* comparator, clocked at 125 MHz as in the circuit, with a gate on its output
-Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
-Rclk clk_src clk 50
-Xcmp detp detn clk pd cmp vdd 0 comparator
+* comparator with a gate on its output
+Xcmp detp detn clk pd hold cmp vdd_det 0 comparator
 XMl1 cmpb cmp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMl2 cmpb cmp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -52,7 +63,8 @@ XWdo1 detp 0 cparasitic c=5f
 XWdo2 detn 0 cparasitic c=5f
 
 .control
-* loop gain by double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* loop gain by double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), detector on
+alter vpd dc = 0
 save v(ctl) v(ctl_amp) i(vinj)
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
@@ -80,30 +92,43 @@ echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_dc_gain_db = $&cm_dc_gain_db"
 destroy all
 
-* phase step from phi1 to phi2 at 16 ns, on a rising clock edge as the code moves
-* Levels are read just before the comparator fires on the falling edges at 12, 20 and 28 ns.
-* Settling counts until the output stays within 5% of the step, comparator kicks included.
-save v(detp) v(detn) i(vdet)
-tran 2p 28n 0 2p
-let vd = v(detp) - v(detn)
-let vc = (v(detp) + v(detn))/2
-meas tran vlow avg vd from=11.8n to=11.95n
-meas tran vfirst avg vd from=19.8n to=19.95n
-meas tran vhigh avg vd from=27.8n to=27.95n
-meas tran vout_cm avg vc from=20n to=28n
-meas tran idd_on avg i(vdet) from=20n to=28n
-let gain_v_per_rad = (vhigh - vlow)/(dphi*pi/180)
-let residue_pct = 100*(vhigh - vfirst)/(vhigh - vlow)
-let err = abs(vd - vhigh) - 0.05*abs(vhigh - vlow)
-meas tran tsettle when err=0 cross=last from=16n to=27.95n
-let settle_ns = (tsettle - 16n)*1e9
-let vlow_mv = vlow*1e3
+* transient from power-down, the phase stepping from phi1 to phi2 at 218 ns
+* The comparator fires on the falling clock edges at 6 + 8k ns, and the logic uses the one in
+* each phase B, at 22 + 16k ns. Each level is the mean over the 5 GHz period that ends 50 ps
+* before an edge, so the comparator has not yet begun to evaluate.
+* Steps of 10 ps, 20 to a 5 GHz period. Every figure is a ratio of readings taken at the same
+* point of the clock and of the 5 GHz period, which the clock holds fixed.
+save v(detp) v(detn) v(xcmp.gp) v(xcmp.gn) i(vdet) v(cmp)
+tran 10p 422.1n 0 10p
+let vin = v(xcmp.gp) - v(xcmp.gn)
+let vout = v(detp) - v(detn)
+meas tran wake avg vin from=21.75n to=21.95n
+meas tran before avg vin from=213.75n to=213.95n
+meas tran first avg vin from=229.75n to=229.95n
+meas tran after avg vin from=421.75n to=421.95n
+meas tran out_before avg vout from=209.75n to=209.95n
+meas tran out_after avg vout from=417.75n to=417.95n
+meas tran idd_on avg i(vdet) from=406n to=422n
+meas tran cmp_before find v(cmp) at=217.9n
+meas tran cmp_after find v(cmp) at=409.9n
+let gain_v_per_rad = (out_after - out_before)/(step_deg*pi/180)
+let slope_mv_per_deg = 1e3*(after - before)/step_deg
+* residue and wake-up as magnitudes, since an overshoot is as bad as a shortfall
+let residue_signed_pct = 100*(after - first)/(after - before)
+let wakeup_signed_deg = (wake - before)/(after - before)*step_deg
+let residue_pct = abs(residue_signed_pct)
+let wakeup_deg = abs(wakeup_signed_deg)
 let idd_on_ma = idd_on*1e3
+let decides_low = cmp_before lt 0.5*supply
+let decides_high = cmp_after gt 0.5*supply
 echo "gain_v_per_rad = $&gain_v_per_rad"
-echo "vout_diff_phi1_mv = $&vlow_mv"
-echo "vout_cm = $&vout_cm"
-echo "settle_ns = $&settle_ns"
-echo "residue_first_decision_pct = $&residue_pct"
+echo "slope_mv_per_deg = $&slope_mv_per_deg"
+echo "residue_pct = $&residue_pct"
+echo "residue_signed_pct = $&residue_signed_pct"
+echo "wakeup_deg = $&wakeup_deg"
+echo "wakeup_signed_deg = $&wakeup_signed_deg"
 echo "idd_on_ma = $&idd_on_ma"
+echo "decides_low = $&decides_low"
+echo "decides_high = $&decides_high"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Input capacitance of the detector at 5 GHz from a transient, on and powered down."""
+"""Input capacitance of the detector at 5 GHz from a transient, in both chop states and powered down."""
 import argparse
 import concurrent.futures
 import itertools
@@ -18,7 +18,7 @@ NODES = ("ip", "in", "qp", "qn")
 # clocked on its outputs. Zero-volt sources at the inputs read each input current.
 DECK = """detector input current
 .option method=gear reltol=1e-4
-.param fosc=5e9 amp=0.15 pdlevel=0
+.param fosc=5e9 amp=0.15 pdlevel=0 choplevel=0
 Vdd vdd 0 {vdd}
 Iref vdd iref_src dc 50u
 Rref_par vdd iref_src 500k
@@ -38,11 +38,13 @@ Vmin tin in 0
 Vmqp tqp qp 0
 Vmqn tqn qn 0
 Vpd pd 0 {pdlevel*vdd}
+Vchop chop 0 {choplevel*vdd}
+Vhold hold 0 0
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
 Rclk clk_src clk 50
 .include {detector}
-Xdet ip in qp qn detp detn pd idet vdd 0 quad_detector
-Xcmp detp detn clk pd cmp vdd 0 comparator
+Xdet ip in qp qn detp detn pd chop idet vdd 0 quad_detector
+Xcmp detp detn clk pd hold cmp vdd 0 comparator
 .control
 save v(ip) v(in) v(qp) v(qn) i(vmip) i(vmin) i(vmqp) i(vmqn)
 tran 1p 6n 0 1p
@@ -83,6 +85,7 @@ def one_run(args, corner, vpp, state):
     deck = folder.parent / "cin.sp"
     result = subprocess.run([sys.executable, str(NGRUN), "--corner", corner,
                              "--param", f"amp={vpp / 4}", "--param", f"pdlevel={1 if state == 'off' else 0}",
+                             "--param", f"choplevel={1 if state == 'chop' else 0}",
                              "--cells", "bias,comparator", str(deck), str(folder / "run")],
                             capture_output=True, text=True)
     if result.returncode:
@@ -104,38 +107,43 @@ def main():
     (args.runs / "cin.sp").write_text(DECK.replace("{detector}", str(pathlib.Path(args.detector).resolve())))
 
     swings = [float(item) for item in args.swings.split(",")]
-    cases = list(itertools.product(args.corners.split(","), swings, ("on", "off")))
+    cases = list(itertools.product(args.corners.split(","), swings, ("on", "chop", "off")))
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(lambda case: one_run(args, *case), cases))
 
     failed = [case for case, value in results.items() if value is None]
-    print(f"{'corner':<10} {'Vpp':>4} {'node':<4} {'on fF':>7} {'off fF':>7} {'change fF':>9}")
-    worst = 0.0
-    worst_differential = 0.0
+    worst = {"off": 0.0, "chop": 0.0}
+    worst_tank = {"off": 0.0, "chop": 0.0}
     worst_conductance = 0.0
+    print(f"{'corner':<10} {'Vpp':>4} {'node':<4} {'on fF':>7} {'chop fF':>7} {'off fF':>7} "
+          f"{'chop change':>11} {'off change':>10}")
     for corner, vpp in itertools.product(args.corners.split(","), swings):
-        on, off = results[(corner, vpp, "on")], results[(corner, vpp, "off")]
-        if on is None or off is None:
+        on, chop, off = (results[(corner, vpp, state)] for state in ("on", "chop", "off"))
+        if on is None or chop is None or off is None:
             print(f"{corner:<10} {vpp:>4} failed")
             continue
         for node in NODES:
-            change = off[node] - on[node]
-            worst = max(worst, abs(change))
-            print(f"{corner:<10} {vpp:>4} {node:<4} {on[node]:>7.2f} {off[node]:>7.2f} {change:>9.3f}")
+            for state, other in (("off", off), ("chop", chop)):
+                worst[state] = max(worst[state], abs(other[node] - on[node]))
+            print(f"{corner:<10} {vpp:>4} {node:<4} {on[node]:>7.2f} {chop[node]:>7.2f} {off[node]:>7.2f} "
+                  f"{chop[node] - on[node]:>11.3f} {off[node] - on[node]:>10.3f}")
         # a tank sees its two nodes in series, so the differential change is half the mean
         # change per node, and what moves the quadrature is the difference between the tanks
-        tank_i = ((off["ip"] - on["ip"]) + (off["in"] - on["in"])) / 4
-        tank_q = ((off["qp"] - on["qp"]) + (off["qn"] - on["qn"])) / 4
-        worst_differential = max(worst_differential, abs(tank_i), abs(tank_q))
-        print(f"{corner:<10} {vpp:>4} differential change: tank I {tank_i:.3f} fF, tank Q {tank_q:.3f} fF, "
-              f"I minus Q {tank_i - tank_q:.3f} fF")
+        for state, other in (("off", off), ("chop", chop)):
+            tank_i = ((other["ip"] - on["ip"]) + (other["in"] - on["in"])) / 4
+            tank_q = ((other["qp"] - on["qp"]) + (other["qn"] - on["qn"])) / 4
+            worst_tank[state] = max(worst_tank[state], abs(tank_i), abs(tank_q))
+            print(f"{corner:<10} {vpp:>4} differential change, {state}: tank I {tank_i:.3f} fF, "
+                  f"tank Q {tank_q:.3f} fF, I minus Q {tank_i - tank_q:.3f} fF")
         for tank in "IQ":
             change = off[f"g{tank}"] - on[f"g{tank}"]
             worst_conductance = max(worst_conductance, abs(change))
             print(f"{corner:<10} {vpp:>4} tank {tank}: {on[f'c{tank}']:.2f} to {off[f'c{tank}']:.2f} fF, "
-                  f"{on[f'g{tank}']:.1f} to {off[f'g{tank}']:.1f} uS ({change:+.1f} uS)")
-    print(f"worst_change_per_node_ff = {worst:.3f}")
-    print(f"worst_differential_change_ff = {worst_differential:.3f}")
+                  f"{on[f'g{tank}']:.1f} to {off[f'g{tank}']:.1f} uS ({change:+.1f} uS) at power-down")
+    print(f"worst_change_per_node_ff = {worst['off']:.3f}")
+    print(f"worst_differential_change_ff = {worst_tank['off']:.3f}")
+    print(f"worst_chop_change_per_node_ff = {worst['chop']:.3f}")
+    print(f"worst_chop_differential_change_ff = {worst_tank['chop']:.3f}")
     print(f"worst_conductance_change_us = {worst_conductance:.2f}")
     print(f"failed = {len(failed)}")
     return 1 if failed else 0

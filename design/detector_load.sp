@@ -30,8 +30,12 @@ Rhs hs_src hs 50
 * detector on from the start, down at tdown
 Vpd pd_src 0 pwl(0 0 {tdown} 0 {tdown+60p} {vdd})
 Rpd pd_src pd 50
+Vchop chop_src 0 0
+Rchop chop_src chop 50
+Vhold hold_src 0 0
+Rhold hold_src hold 50
 
-Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
+Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd chop hold cmp vdd 0 berquadcal
 Xcmpload cmp vddb 0 cmos_load
 
 .control

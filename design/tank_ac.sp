@@ -12,7 +12,9 @@ Vd1 d1 0 0
 Vd0 d0 0 0
 Vhs hs 0 0
 Vpd pd 0 {vdd}
-Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
+Vchop chop 0 0
+Vhold hold 0 0
+Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd chop hold cmp vdd 0 berquadcal
 Itest ip in dc 0 ac 1
 .control
 ac lin 401 4.5e9 6e9

@@ -15,7 +15,9 @@ Vd1 d1 0 0
 Vd0 d0 0 0
 Vhs hs 0 0
 Vpd pd 0 {vdd}
-Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd cmp vdd 0 berquadcal
+Vchop chop 0 0
+Vhold hold 0 0
+Xdut ip in qp qn iref en clk d4 d3 d2 d1 d0 hs pd chop hold cmp vdd 0 berquadcal
 Xcmpload cmp vddb 0 cmos_load
 Itest in ip dc 0 ac 1
 
