@@ -7,7 +7,7 @@
 * from inp lands on the StrongARM's negative side, so out is high when inp - inn has fallen.
 * Against about 70 fF of StrongARM gate only a third of the step arrives, but larger capacitors
 * load the detector output while hold is low and slowed its settling in phase A (64 fF gave
-* 2.8 ns at slow_cold against 1.8 ns now).
+* 3.0 ns to 63% of a step at slow_cold against 2.5 ns with 38 fF, schematic, design/ngrun.py).
 XCsp inp gn cap_cmim w=5u l=5u
 XCsn inn gp cap_cmim w=5u l=5u
 
@@ -30,7 +30,7 @@ XCvref vref vss cap_cmim w=12u l=12u
 * The stage evaluates for about 1.5 ns after each falling clk edge, until the delayed and inverted
 * copy of clk (dl) rises, and precharges for the rest of the cycle. The SR latch holds the decision.
 * Precharging at the rising edge instead kicked the floating inputs by about 0.3 V just as hold
-* opened the reset switches. pd holds the stage in precharge after calibration.
+* opened the reset switches (slow_cold, schematic, design/ngrun.py). pd holds the stage in precharge after calibration.
 * da = nor(clk, pd), so the delay line stands still in power-down while the clock runs
 XMd1 da clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMd0 da pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

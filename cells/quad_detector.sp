@@ -38,7 +38,8 @@ XMgxp2 gx pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 
 * bias lines, always on
 * vbp, vsk, vbl, vbw and vcas stay at their working levels in power-down, so the taps (about 5 pF
-* on vbw) and the mirror gates need not move at wake-up. They draw about 150 uA in power-down.
+* on vbw) and the mirror gates need not move at wake-up. With the comparator they draw 149 uA in
+* power-down (make detector-bench at tt, schematic).
 * pmos mirror reference, 50 uA in power-down and 200 uA when on
 * The second leg is switched at both ends, so vbp keeps its level and only its impedance falls
 * fourfold while the detector runs. The charge that the tails and loads take from vbp at wake-up
@@ -104,8 +105,9 @@ XMSn rawn vbp vsrc vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=32.04u 
 XMScp rawp ctl vsrc vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XMScn rawn ctl vsrc vdd sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * common-mode sense, 68k each, which also sets the differential output resistance
-* The cross-coupled negative conductance is gone. With it the output came near latch at
-* slow_cold and the gain swung from 0.87 to 3.5 V/rad over the corners.
+* The cross-coupled negative conductance is gone. With it the output came near latch at the
+* slow cold corners and the gain ran from 0.87 V/rad at fast_hot_low to 4.35 at slow_bcs_passives
+* (design/ngrun.py on benches/detector.sp of eda923c).
 XRLp rawp vcm vss rppd w=0.5u l=130u b=0
 XRLn rawn vcm vss rppd w=0.5u l=130u b=0
 
@@ -119,8 +121,9 @@ XCwap ip cwap cap_cmim w=20u l=20u
 XCwan in cwan cap_cmim w=20u l=20u
 * 130 ohm on the switching drive, on a wide body for matching
 * The linear current lags the switching drive by about 18 ps through the fold node, so each cell
-* alone reads about 33 degrees off quadrature and only the port swap cancels it. 1.43k aligned
-* the ports, but then the switch gates' capacitance mismatch set the LO phase and the offset grew.
+* alone reads about 33 degrees off quadrature at tt and only the port swap cancels it. 1.43k
+* aligned the ports, but then the switch gates' capacitance mismatch set the LO phase and the
+* offset grew (schematic, benches/offset.sp on design copies).
 XRdap cwap wpa vss rppd w=4u l=2u b=0
 XRdan cwan wna vss rppd w=4u l=2u b=0
 * gate bias, 10k on the linear port and 6k on the switching port
@@ -144,7 +147,8 @@ XMlxap sna lpa tca vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u
 XMlxan spa lna tca vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=8.68u pd=17.36u
 * 200 uA sinks, equal to the tail so no switch pair runs dry, l=1u for a high fold-node impedance
 * Power-down opens the sinks' shared source switch. Their gates (about 2 pF) stay on vsk, since
-* pulling that charge from a gate line at wake-up held the sinks weak for some 15 ns.
+* pulling that charge from a gate line at wake-up held the sinks weak for some 15 ns (schematic,
+* design/ngrun.py at tt).
 XMksw ks pdb vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=6.8p ad=5.44p ps=50.72u pd=43.52u
 XMkap spa vsk ks vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 XMkan sna vsk ks vss sg13_lv_nmos w=20u l=1u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
@@ -180,8 +184,8 @@ XMsb3 cp wnb snb vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13
 XMsb4 cn wpb snb vss sg13_lv_nmos w=12.4u l=0.13u ng=2 as=2.108p ad=4.216p ps=13.08u pd=26.16u
 
 * output cascodes
-* The switch pairs' drain conductance (about 65 uS each, four on each output) would otherwise set
-* the output resistance. Behind the cascodes the sense resistors set it instead.
+* The switch pairs' drain conductance (about 65 uS each, four on each output, at tt) would otherwise
+* set the output resistance. Behind the cascodes the sense resistors set it instead.
 XMcap rawp vcas cp vss sg13_lv_nmos w=24u l=0.26u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 XMcan rawn vcas cn vss sg13_lv_nmos w=24u l=0.26u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 XMucp cp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -189,7 +193,7 @@ XMucn cn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * power-down parks the outputs at their working level and ctl near its own
 * ctl works 0.13 to 0.17 V above vbp at every corner, close to a quarter of the way to vdd, so it
 * waits there. Parked at idet it was up to 0.12 V off, and the outputs fell to 0.2 V at wake-up
-* while the common-mode loop slewed it back.
+* while the common-mode loop slewed it back (schematic, design/ngrun.py at the corners).
 XMopp rawp pd vcmref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMopn rawn pd vcmref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpksw pktop pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -930,3 +930,205 @@ Every crossing stays inside the model's 25% and the -100 dBc/Hz of the phase-noi
 phase-noise bench's mu_o and mu_c come from its own runs with no asymmetry, so they differ a
 little from the model bench's at +2%. The worst phase noise, -106.2 dBc/Hz, is at slow_hot_low,
 0.7 dB above slow_cold.
+
+Chopped detector
+----------------
+
+The detector now chops its linear port: each Gilbert cell steers its 200 uA tail to a straight or
+a crossed linear pair, and the comparator's sampling capacitors take the difference of the two
+chop states, so the detector's own offset cancels. The figures below are from c349173 on the
+schematic (bias, detector and comparator), unless a row says otherwise.
+
+Sign-off bench at the corners and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/detector.sp`` wakes the detector from power-down on the search's schedule with chop,
+hold and pd driven as the logic does, holds the lead at 89 degrees for 212 ns, steps it to
+91 degrees at a trial's first edge and runs 204 ns more. The corners ran with ``signoff sim
+signoff/berquadcal.toml detector --corner C`` (fast_hot_low as ``--corner fast_hot --at
+vdd=1.14``), the other crossings with ``python3 design/ngrun.py --corner NAME
+benches/detector.sp DIR``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (V/rad)
+     - At the StrongARM (mV/deg)
+     - CM phase margin (deg)
+     - Residue (%)
+     - Wake-up (deg)
+     - Supply, on (mA)
+   * - tt
+     - 1.640
+     - 40.7
+     - 88.2
+     - 0.19
+     - 0.048
+     - 1.17
+   * - slow_cold
+     - 1.610
+     - 39.8
+     - 101.0
+     - 0.15
+     - **0.116**
+     - 1.02
+   * - fast_hot
+     - 1.356
+     - 33.4
+     - 86.6
+     - 0.07
+     - 0.073
+     - 1.31
+   * - slow_hot_low
+     - 1.089
+     - 27.6
+     - 102.3
+     - 0.12
+     - 0.030
+     - 1.05
+   * - fast_hot_low
+     - 1.093
+     - 26.9
+     - 94.2
+     - 0.03
+     - 0.063
+     - 1.21
+   * - fast_cold_high
+     - 2.022
+     - 49.5
+     - 73.2
+     - 0.15
+     - 0.030
+     - 1.30
+   * - slow_bcs_passives
+     - 1.473
+     - 35.5
+     - 92.9
+     - 0.15
+     - 0.040
+     - 1.02
+   * - fast_wcs_passives
+     - 1.472
+     - 37.8
+     - 82.3
+     - 0.20
+     - **0.366**
+     - 1.32
+
+The gain is read in chop state 0 at the end of phase A, 8 ns after the chop edge. Every residue
+is an overshoot of under 0.2%, and every figure of the first decision comes 20 ns after pd falls.
+The wake-up misses 0.1 degrees at slow_cold and fast_wcs_passives, where the common-mode loop is
+still settling (pending, ``doc/failures.rst``). The supply current counts the detector and the
+comparator. With the steps of 10 ps halved to 5 ps at tt, the gain moved by 0.8%, the residue by
+0.005 points and the wake-up by 0.003 degrees. A run at 10 ps took 110 CPU-seconds at tt.
+
+With the comparator inputs tied (the load of phase A) and chop held low, a 10-degree phase step
+reaches 63% in 1.93 ns at tt, 2.33 ns at slow_cold and 1.51 ns at fast_hot (a design copy of the
+bench with chop held low, not committed). Each firing of the StrongARM kicks the detector's
+differential output by 9 to 18 mV for about 1.5 ns, and about 1 mV of it is left when the next
+sample is taken. After the decision in phase B the floating StrongARM inputs carry about 56 mV
+until hold falls (tt, a copy of ``benches/offset.sp`` with its waveforms written out).
+
+Offset
+~~~~~~
+
+``make offsets`` runs ``benches/offset.sp`` at 30 fixed seeds at tt and at slow_cold. Each run
+wakes the detector, searches the lead over four trials with steps of 0.8, 0.4 and 0.2 degrees
+and a last half step of 0.1, and reads the StrongARM input before each firing, so a straight line
+through the trials gives the front end's own zero and the rest is the comparator's. The
+resolution is 0.1 degrees.
+
+.. list-table:: Offset in degrees (make offsets, c349173)
+   :header-rows: 1
+
+   * - Corner
+     - Total mean / sigma / 3 sigma / worst
+     - Front end sigma / worst
+     - Comparator sigma / worst
+   * - tt
+     - 0.013 / 0.245 / 0.734 / -0.500
+     - 0.228 / 0.539
+     - 0.091 / -0.162
+   * - slow_cold
+     - 0.013 / 0.281 / 0.844 / 0.700
+     - 0.236 / 0.503
+     - 0.105 / -0.322
+
+Every sample is within +/-0.8 degrees. The 60 runs took 1,051 CPU-seconds beside three other
+workers' runs, and one run alone 18.9 CPU-seconds. At 5 ps steps the front end's zero of seed 3
+moved by under 0.01 degrees. The first trial after wake-up lies 0.13 degrees (tt, sigma, worst
+-0.58) and 0.14 degrees (slow_cold, worst -0.28) off the line through the other three trials,
+which is the wake-up error with mismatch.
+
+With mismatch confined to one group at a time (``design/det_offsets.py --group G --seeds 4`` at
+tt, before the switching drive's resistors were widened to 4 x 2 um) the groups gave, in degrees
+at 1 sigma: tails 0.19, taps 0.18, switch pairs 0.16, linear pairs 0.10, sinks 0.09 and the
+StrongARM 0.13 of its own, with about 0.05 as the floor of four seeds. Each cell alone reads its
+zero about 33 degrees from quadrature, and only the port swap cancels it, which is why mismatch
+that unbalances the two cells appears at all.
+
+Input capacitance
+~~~~~~~~~~~~~~~~~
+
+``make detector-cin`` reads each input's capacitance at 5 GHz with the detector on in chop state
+0, on in chop state 1, and powered down, from c349173's detector (run before the comparator's
+delay line was gated by pd, which the inputs do not see).
+
+.. list-table:: Change of input capacitance (fF)
+   :header-rows: 1
+
+   * - Corner, swing
+     - Power-down, worst node
+     - Power-down, tank I / tank Q
+     - Chop state 1, any node
+   * - tt, 0.6 Vpp
+     - 0.85
+     - 0.20 / 0.20
+     - 0.000
+   * - tt, 1.2 Vpp
+     - 1.28
+     - 0.26 / 0.38
+     - 0.000
+   * - slow_cold, 0.6 Vpp
+     - 1.22
+     - 0.27 / 0.28
+     - 0.000
+   * - slow_cold, 1.2 Vpp
+     - 1.61
+     - 0.25 / 0.42
+     - 0.000
+   * - fast_hot, 0.6 Vpp
+     - 0.27
+     - 0.00 / -0.01
+     - 0.000
+   * - fast_hot, 1.2 Vpp
+     - 0.72
+     - 0.07 / 0.12
+     - 0.000
+
+The tanks' loading falls by 16 to 21 uS at power-down. The per-node change comes from the on
+state, where ip and qn read about 1 fF below in and qp, while the powered-down nodes are equal.
+The switch stand-ins of the earlier design added about 2.9 fF in power-down and were removed.
+
+Comparator and supply
+~~~~~~~~~~~~~~~~~~~~~
+
+``make comparator-bench CORNER=...`` samples 0 and then a step of -0.5 mV and +0.5 mV at the
+comparator's inputs while hold is high. It decided both at every corner, its StrongARM resolved
+in 575 ps (tt), 635 ps (slow_cold) and 975 ps (fast_hot) after the falling clock edge, and it drew
+13, 12 and 15 uA powered down, most of it in its reference divider. ``make detector-bench
+CORNER=tt`` gave 1.68 V/rad at 0.6 Vpp and 1.61 at 1.0 Vpp (read before the end of settling),
+1.16 mA with the detector on and 149 uA powered down for the detector and the comparator, and
+moved the bias block's pgate by 0.14 mV and its core tail line by 0.01 mV across the power-down
+edges.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+A copy of ``benches/cal.sp`` with chop and hold driven from a PWL source in the second cycle of
+each of the present logic's two-cycle trials (not committed) ran once at tt with +2% on tank I,
+on the extracted qcore (``python3 design/ngrun.py --extracted --corner tt --param asym=0.02``,
+then ``scripts/cal_post.py``). It ended on code 7 with 0.369 degrees of quadrature error, cal_done
+at 112.6 ns, 0.37% of swing change across the power-down, 8.04 mW and 4.918 GHz, in
+212 CPU-seconds. The logic's own chop and hold and the new schedule were not run.

@@ -386,3 +386,65 @@ returns. Driving the replica's switch from a node lifted by vbp halved the late 
 26.79 ns. Adding 1.2 um cross caps in the comparator cut the kick to 69 mV (26.54 ns), and 5 um
 output filter caps to 33 mV (26.25 ns). None was kept, since the kick needs a comparator of its
 own design.
+
+Chopped detector: switch pairs set the output resistance
+--------------------------------------------------------
+With the cross-coupled pair removed, the gain fell to 0.62 V/rad at tt and 0.50 at ff, 1.14 V and
+105 C (schematic, design/ngrun.py on design copies of benches/detector.sp). The output resistance was 10k differential, and longer switches or loads hardly moved it.
+The operating point showed why: each switch pair carries about 47 uA per device at balance with
+65 uS of drain conductance, and four of them sit on each output. The switch drains now meet
+the outputs through an nmos cascode on each side, and the sense resistors (68k each) set the
+output resistance instead. Output resistance no longer depends on a negative conductance, so
+nothing comes near latch at any corner.
+
+Chopped detector: each Gilbert cell alone read 33 degrees off
+--------------------------------------------------------------
+Chopping left 0.30 degrees of offset at 1 sigma (design/det_offsets.py, 10 seeds at tt, schematic,
+on design copies of the detector), and confining the mismatch to
+one group at a time pointed at the tails (0.19), the taps (0.18) and the switch pairs (0.16),
+none of which a chop should leave. With one cell's linear port tied to vdd, the other cell alone
+read its zero 33 degrees from quadrature, and the first cell 33 degrees the other way. The linear
+current lags the switching drive by about 18 ps through the fold node, and only the port swap
+cancels it, so a 1% gain difference between the cells leaves about 0.3 degrees. A 1.43k series
+resistor on each switching drive brought each cell within 1 degree, but the offset grew to
+0.42 degrees sigma, because at that time constant the switch gates' capacitance mismatch sets the
+LO phase, and each drive then loaded its tank with about 0.5 mS. The drive keeps its 130 ohm, on
+a 4 x 2 um body for matching. Tails of 60 x 1 um for matching broke the mirror ratio to the
+0.5 um reference and railed the common-mode loop, so they stayed at 30 x 0.5 um.
+
+Comparator kicked its floating inputs at sampling
+-------------------------------------------------
+The StrongARM precharged at the rising clock edge, the same edge at which hold opens the input
+switches, and the precharge lifted both floating inputs by about 0.33 V at slow_cold (schematic, design/ngrun.py on
+a copy of benches/offset.sp with its waveforms written out). Any
+mismatch turned part of that into a differential error, and the readings of consecutive trials
+did not lie on a line. The stage now evaluates for about 1.5 ns after each falling edge and
+precharges then, while the SR latch holds the decision, so the inputs are quiet when the
+sample is taken. chop acts through 0.15 ns of RC and gates that switch on faster than they
+switch off, so the sample precedes the chop's step and the tail always has a pair to flow in.
+
+Detector common mode crashed at wake-up
+---------------------------------------
+After power-down the outputs fell to 0.2 V for about 15 ns at slow_cold, and the first decision
+with mismatch was up to 0.5 degrees off (schematic, design/ngrun.py on design copies of
+benches/detector.sp and benches/offset.sp). Four causes added up. vbw, vbl and vcas were parked or
+switched off, so the tap network (about 5 pF on vbw) and the cascode gates recharged through
+20 uA replicas. The sink gates took about 1 pC from vdet. vbp was kicked by 90 mV as the load
+supply switch closed and recovered with 7 ns. And ctl was parked at idet, up to 0.12 V from its
+working level. The bias lines now stay on in power-down (about 150 uA), the sinks are cut at a
+shared source switch with their gates on their own line from vbp, vbp and that line run at four
+times their power-down current while the detector is on, ctl is parked at a quarter of the way
+from vbp to vdd, where it works at every corner, and the outputs are parked at the common-mode
+reference.
+
+Detector wake-up at slow_cold, three attempts
+---------------------------------------------
+The first decision after power-up is 0.116 degrees from its settled value at slow_cold
+(``signoff sim signoff/berquadcal.toml detector --corner slow_cold`` on c349173) and 0.366 at
+fast_wcs_passives (``design/ngrun.py``), against 0.1. The attempts ran on design copies of
+the detector with design/ngrun.py. At slow_cold the phase A sample of the first trial is 6 mV
+high, because the loads push the outputs to 1.13 V for the 3 ns the sinks need to pull the fold
+nodes and cp down from vdd, and the common-mode loop then takes about 15 ns to settle. 2.4 pF on
+vbl and on vcas left it at 0.145 degrees, parking the fold nodes and cp at vbw instead of vdd
+gave 0.151 (and 0.18 at fast_hot), and an RC of about 1 ns on the load supply switch gave 0.145.
+A 6 ns RC there let the sinks pull the outputs to 0.2 V instead. None was kept.

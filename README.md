@@ -29,8 +29,8 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
                                             │  │ trim_bank on I (code)  reference bank on Q│
                                             │  └───────────────────────────────────────────┘
               ip,in,qp,qn ──► quad_detector ──► detp,detn ──► comparator ──► cmp
-                                    ▲ pd                          ▲ pd, clk
- clk, rst_n, en ──► sar_cal (SystemVerilog) ──► code[4:0], cal_done, pd, hs
+                                    ▲ pd, chop                    ▲ pd, clk, hold
+ clk, rst_n, en ──► sar_cal (SystemVerilog) ──► code[4:0], cal_done, pd, hs, chop, hold
 ```
 
 | Block | File | Contents |
@@ -40,8 +40,8 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 | coupling_gm | `cells/coupling_gm.sp` | npn13G2 pair from a cap_cmim tap, 900 ohm with 150 fF between the emitters (48 degree lead), split 0.65 mA tails |
 | trim_bank | `cells/trim_bank.sp` | offset-binary bank of identical switched cap_cmim sub-units, off nodes parked at 0.7 vdd, a fixed and a switched half step |
 | bias | `cells/bias.sp` | always-on degenerated mirror from iref, tail lines, vbase from a diode npn13G2 on a replica tail, and a 50 uA current for the detector |
-| quad_detector | `cells/quad_detector.sp` | two folded sg13_lv Gilbert cells with swapped ports, its own reference diode, common-mode feedback, RC filter, power-down that keeps the input channels |
-| comparator | `cells/comparator.sp` | StrongARM with SR latch, fires on the falling clock edge, power-down |
+| quad_detector | `cells/quad_detector.sp` | two folded sg13_lv Gilbert cells with swapped ports, each linear port chopped by steering its tail between a straight and a crossed pair, cascoded outputs whose resistance the common-mode sense resistors set, common-mode feedback, RC filter, bias lines that stay on in power-down |
+| comparator | `cells/comparator.sp` | sampling capacitors and input reset switches (hold), StrongARM that evaluates for about 1.5 ns after each falling clock edge, SR latch, power-down |
 | qcore | `cells/qcore.sp`, `layout/qcore.py` | both cores, both coupling pairs, both banks, drawn common-centroid |
 | berquadcal | `cells/berquadcal.sp` | top level with inductors, bias, detector and comparator |
 | sar_cal | `rtl/sar_cal.sv` | enable synchroniser, midscale settle, five two-cycle bit trials, power-down and hold |
@@ -49,7 +49,7 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 
 | Bench | Files | What it runs |
 |---|---|---|
-| core, detector, cal | `benches/*.sp`, `scripts/core_post.py`, `scripts/cal_post.py` | the transistor benches of the sign-off |
+| core, detector, offset, cal | `benches/*.sp`, `scripts/core_post.py`, `scripts/cal_post.py` | the transistor benches of the sign-off |
 | model | `scripts/model_bench.py`, `benches/model/` | each tank's AC admittance, the drawn core driven one tank at a time, the model, and the transistor core with the asymmetry |
 | phase_noise | the same | the same block benches and `.noise` of the biased circuit, for the Leeson estimate |
 | logic | `scripts/logic_bench.py`, `benches/logic.sp`, `rtl/sar_cal_vl.sv` | sar_cal in Verilator through d_cosim against the model, a detector and comparator model with offsets, 45 asymmetries |
@@ -157,45 +157,43 @@ at tt, not committed).
 
 The quadrature-error budget of the plan allows 2.55 degrees in all, of which 0.5 degrees for the
 offset after the detector's switches and 0.3 for the linear port and comparator, both at
-3 sigma. `make offsets` runs the detector together with the comparator at 30 fixed seeds each at
-tt and slow_cold and reads the input phase at which the decision flips (schematic, a777ba6):
+3 sigma. The detector chops its linear port, and each trial of the search takes the difference
+of the two chop states on the comparator's sampling capacitors, so the detector's own offset
+cancels. What is left is the comparator's offset and the mismatch between the two Gilbert cells,
+each of which alone reads about 33 degrees from quadrature until the port swap cancels it.
+`make offsets` runs `benches/offset.sp`, which searches the lead at which the decision flips at
+the search's own instants, at 30 fixed seeds each at tt and slow_cold (schematic, c349173):
 
-| Corner | Detector mean / sigma / worst (deg) | Comparator mean / sigma / worst (deg) | Total 3 sigma (deg) |
-|---|---|---|---|
-| tt | 0.23 / 1.80 / 3.64 | -0.04 / 0.17 / -0.49 | 5.4 |
-| slow_cold | 1.08 / 1.81 / 3.98 | -0.01 / 0.06 / -0.15 | 5.4 |
+| Corner | Total mean / sigma / worst (deg) | Front end sigma (deg) | Comparator sigma (deg) | Total 3 sigma (deg) |
+|---|---|---|---|---|
+| tt | 0.01 / 0.245 / -0.50 | 0.23 | 0.09 | 0.73 |
+| slow_cold | 0.01 / 0.281 / 0.70 | 0.24 | 0.11 | 0.84 |
 
-By hand, at 1 sigma and tt (64 uA/rad into 23 kohm differential), the terms are the fixed pmos
-loads 0.49 deg, the controlled loads 0.16, the cross-coupled pair 0.2, its tails 0.45, the
-switching pairs (Vos/A) 0.55 and the comparator 0.17. The seeds show twice that in all. With
-mismatch confined to one group at a time (`make offset-groups`, 10 seeds at tt, detector alone,
-schematic, run during the power-down rework, which left the switch pairs as they are)
-the switching pairs give 2.42 degrees and every other group 0.5 or less. The hand estimate took
-the pairs' offset over the switching amplitude, but a pair's threshold mismatch shifts its duty
-cycle, and its 94 uA of DC current then gives about 2.4 uA at the output, 2.1 degrees. The kit
-also draws the 2 nm length mismatch once per device, which at 0.13 um adds 2.1 mV to each
-switch's 3.1 mV of threshold mismatch. The offset is about four times its budget and stands in
-`signoff/pending` as `detector_offset`, with the attempts in `doc/failures.rst`. The rows after
-calibration still hold at the three mismatch samples (2.10 degrees at worst, slow_cold), but a
-fourfold offset leaves little margin against 3 degrees at other draws.
+Every sample is within the +/-0.8 degrees of the row `detector_offset`, which the sign-off runs
+at 30 samples at tt and slow_cold. Before the chop the offset was 1.8 degrees at 1 sigma, mostly
+from the switching pairs' duty cycle. The 3 sigma total is still above the 0.8 degrees of the
+plan's two offset terms together. The group runs, the input capacitance and the comparator are
+in `doc/design_benches.rst`.
 
 ### Crossings
 
 The shortest bench of each block was run once outside CI at the crossings that the
 specification's ranges allow (`python3 design/ngrun.py --corner NAME ...`, on the schematic).
-The detector bench (`benches/detector.sp`, with the power-down rework of eda923c) gave:
+The detector bench (`benches/detector.sp`, chopped detector of c349173) gave:
 
-| Crossing | Gain (V/rad) | CM phase margin (deg) | Step left at the first decision |
-|---|---|---|---|
-| slow_hot_low (ss, 1.14 V, 105 C) | 1.140 | 99.6 | 10% |
-| fast_hot_low (ff, 1.14 V, 105 C) | 0.868 | 76.3 | 5% |
-| slow_bcs_passives (ss, bcs res and cap, 1.14 V, -20 C) | 4.354 | 88.7 | 54% |
-| fast_wcs_passives (ff, wcs res and cap, 1.26 V, 105 C) | 0.883 | 71.6 | 4% |
-| fast_cold_high (ff, 1.26 V, -20 C) | 1.965 | 69.7 | 14% |
+| Crossing | Gain (V/rad) | CM phase margin (deg) | Residue (%) | Wake-up (deg) |
+|---|---|---|---|---|
+| slow_hot_low (ss, 1.14 V, 105 C) | 1.089 | 102.3 | 0.12 | 0.030 |
+| fast_hot_low (ff, 1.14 V, 105 C) | 1.093 | 94.2 | 0.03 | 0.063 |
+| slow_bcs_passives (ss, bcs res and cap, 1.14 V, -20 C) | 1.473 | 92.9 | 0.15 | 0.040 |
+| fast_wcs_passives (ff, wcs res and cap, 1.26 V, 105 C) | 1.472 | 82.3 | 0.20 | 0.366 |
+| fast_cold_high (ff, 1.26 V, -20 C) | 2.022 | 73.2 | 0.15 | 0.030 |
 
-The gain misses 1 V/rad at both fast hot crossings, and near latch at the slow cold ones the
-detector settles slowly. Both are listed in `signoff/pending`. The slow hot crossing is the
-project row `detector_gain_hot`. The comparator decided +/-0.5 mV at every crossing.
+The gain holds 1 V/rad with at least 9% to spare, and a phase step leaves under 0.2% at the first
+decision after it. The first decision after power-up misses its 0.1 degrees at fast_wcs_passives,
+as it does at slow_cold (0.116), and stands in `signoff/pending`. The slow hot crossing is the
+project row `detector_gain_hot` and the fast hot one at the low supply `detector_gain_crossings`.
+The comparator decided +/-0.5 mV at tt, slow_cold and fast_hot; the crossings were not run for it.
 
 The core bench ran unforced on the extracted qcore at the crossings (`python3 design/ngrun.py
 --extracted --corner NAME benches/core.sp DIR`, bias as committed in 9cae384):
@@ -296,6 +294,14 @@ about 90, the flow 74 (61 s of wall time on 2 cores), the logic bench 13 and the
 Each bench's `minutes` keeps at least 2.5 times its slowest run in that sign-off (phase_noise
 92 s of wall time against 8 minutes). `make asymmetry-sweep` is outside CI: 26 model bench runs,
 4,437 CPU-seconds on f7ce0f8.
+
+The chopped detector's benches cost more than the detector bench of that run (about 22
+CPU-seconds a corner). `benches/detector.sp` takes about 110 CPU-seconds a corner, since it reads
+settled values 200 ns after the wake-up and after the phase step, and it runs at four corners and
+crossings. `benches/offset.sp` takes about 19 CPU-seconds a sample, and the row `detector_offset`
+draws 30 samples at two corners, 1,051 CPU-seconds in `make offsets` on c349173. Together that
+adds about 1,500 CPU-seconds to a whole sign-off, an estimated 8.5 first-cut cal runs in all; a
+whole sign-off with them was not run.
 
 The whole `.ci/run`, in a fresh clone of 49942a2 with CI=true, passed in 13 minutes 16 seconds
 on the same 8-core machine and used 4,474 CPU-seconds of user time, 6.7 first-cut cal runs, build
