@@ -9,7 +9,7 @@ offsets:
 	$(PYTHON) design/det_offsets.py --corner tt --seeds $(OFFSET_SEEDS) --jobs $(JOBS) --runs $(RUNS)/offsets
 	$(PYTHON) design/det_offsets.py --corner slow_cold --seeds $(OFFSET_SEEDS) --jobs $(JOBS) --runs $(RUNS)/offsets
 
-# mismatch in one device group at a time, detector alone, at tt
+# mismatch in one device group of the detector or comparator at a time, at tt
 offset-groups:
 	groups=$$($(PYTHON) design/det_offsets.py --list-groups) || exit 1; \
 	for group in $$groups; do \
