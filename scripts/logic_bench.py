@@ -24,21 +24,25 @@ OSDI = ROOT / "build" / "model" / "qvco.osdi"
 # Detector and comparator card
 # Phases are in degrees of input phase at the decision that the logic uses.
 DETECTOR = {
-    # time constant of the detector output (benches/detector.sp at tt and slow_cold)
-    "settle_tau_ns": {"tt": 1.2, "slow_cold": 2.0},
-    # share of the previous phase step left at the decision (detector.residue_pct, tt)
-    "residue": 0.03,
-    # drift at the first decision, 20 ns after pd falls, and its decay (detector.wakeup_deg, tt)
-    "wakeup_deg": 0.1,
+    # time to 63% of a phase step, comparator inputs tied (benches/detector.sp, f014e98, schematic)
+    "settle_tau_ns": {"tt": 1.93, "slow_cold": 2.33},
+    # share of the previous phase step left at the decision, worst corner (detector.residue_pct,
+    # 0.19% at tt, f014e98)
+    "residue": 0.002,
+    # error at the first decision, 20 ns after pd falls, worst corner (detector.wakeup_deg at
+    # slow_cold, f014e98); its decay is an estimate from the common-mode loop's settling
+    "wakeup_deg": 0.116,
     "wakeup_after_ns": 20.0,
     "wakeup_tau_ns": 10.0,
-    # offset of detector and comparator together (offset.offset_deg, 30 seeds at tt)
-    "offset_mean_deg": 0.0,
-    "offset_sigma_deg": 0.25,
+    # offset of detector and comparator together, worst corner (make offsets, 30 seeds at
+    # slow_cold, f014e98: mean 0.013, sigma 0.281)
+    "offset_mean_deg": 0.013,
+    "offset_sigma_deg": 0.281,
     # offset that the chopping cancels, the detector and comparator before chopping
     # (make offsets at tt, a777ba6)
     "cancelled_sigma_deg": 1.78,
-    # comparator input noise, rms (make comparator-bench at tt)
+    # input noise, rms, an estimate from kT/C of the 38 fF sampling capacitors at 27 to 50 mV per
+    # degree; no transient noise run gives it
     "noise_deg": 0.02,
 }
 
