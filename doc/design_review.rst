@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan. They worked concrete cases by hand and reported only faults with a
 failing case. A second reading of the plan and the specification added three more cases (rows
 12 to 14). A review of the first cut, with its netlists read, its benches rerun and its
-crossings simulated, added rows 15 to 25. The table keeps each finding, the fix that the design carries, and the run that
+crossings simulated, added rows 15 to 25. A review of the calibrated circuit over fresh mismatch
+seeds and over asymmetry added rows 26 to 32. The table keeps each finding, the fix that the design carries, and the run that
 covers it.
 
 .. list-table::
@@ -166,3 +167,70 @@ covers it.
      - moderate
      - Every code line and hs is fed through 50 ohm, as d4 is.
      - core bench
+   * - 26
+     - The detector and comparator offset is 1.80 degrees at 1 sigma (tt) and 1.81 with a 1.08
+       degree mean (slow_cold) over 30 seeds, mostly the switching pairs' duty cycle. Calibrations
+       at 16 seeds that the sign-off never draws spread by 0.72 to 1.19 degrees rms, and the
+       three samples of ``quad_error_pos`` cannot show the parts above 3 degrees.
+     - serious
+     - The detector chops its linear port (a straight and a crossed pair on one tail, steered by
+       chop), and each trial takes the difference of the two chop states on the comparator's
+       38 fF sampling capacitors, so the detector's own offset cancels. ``make offsets`` gives
+       0.245 and 0.281 degrees at 1 sigma at tt and slow_cold, every sample within 0.70 degrees.
+     - row ``detector_offset`` (30 samples at tt and slow_cold); ``make offsets``; ``make
+       cal-mc`` (20 seeds that the sign-off never draws, at tt and slow_cold)
+   * - 27
+     - At slow_cold the search decides on a detector that still holds the previous code: with
+       no mismatch, +1.3% on tank I ended on code 7 at 2.86 degrees. The cross-coupled load
+       left the output conductance near zero there, with its tails in triode.
+     - serious
+     - The negative conductance is gone. nmos cascodes separate the switch pairs from the
+       outputs and the 68 kohm sense resistors set the output resistance, so a phase step leaves
+       under 0.2% at the decision that the logic uses at every corner and crossing. +1.3% at
+       slow_cold now ends on code 8 at 0.05 degrees.
+     - row ``detector_residue`` at every corner; rows ``quad_error_turn_neg`` and
+       ``quad_error_turn_pos`` (slow_cold, no mismatch, nulls just past a turn of the search);
+       ``make asymmetry-cal``
+   * - 28
+     - The detector benches read the residue and the wake-up at instants that the search does not
+       use, and the logic bench modelled the detector as two poles, fired the comparator on the
+       rising edge and passed a code within a whole step of the null, so a truncating search
+       passed.
+     - serious
+     - The detector bench drives chop, hold and pd as the logic does and reads the decisions
+       that the logic uses, against values settled after 200 ns. The logic bench samples a
+       chopped detector with its settling, residue, wake-up, offset and noise from the
+       transistor runs, fires the comparator on the falling edge in phase B, runs 200 draws and
+       judges the final code against the nearest code to the offset-shifted null.
+     - rows ``detector_residue``, ``detector_wakeup`` (listed as unmet at slow_cold), ``logic_bench``
+       and ``logic_error``; a truncating copy fails the logic bench (``tests/test_logic_bench.py``)
+   * - 29
+     - The gain hangs on the near-latch load: 1.0045 V/rad at fast_hot, 3.5 at slow_cold and 0.868
+       at ff, 1.14 V, 105 C.
+     - serious
+     - With a positive output conductance the gain is 1.36 V/rad at fast_hot, 1.61 at slow_cold
+       and 1.09 at ff, 1.14 V, 105 C, the lowest of the crossings.
+     - rows ``detector_gain``, ``detector_gain_hot`` and ``detector_gain_crossings``; the five
+       crossings in the design benches document
+   * - 30
+     - The detector's power-down moves the held phase by an amount that no run shows, since the
+       last compare runs with the half step on.
+     - moderate
+     - The logic runs a check trial at the final code with the half step off and the detector on,
+       and the cal post script reads the lead there against the held lead. The input capacitance
+       still changes by up to 1.61 fF per node at power-down (``make detector-cin``).
+     - row ``powerdown_shift`` at every corner; ``detector_input_cap`` listed in the pending list
+   * - 31
+     - A short drop in en stops and restarts the tanks but not the search, which then holds
+       decisions taken during the restart.
+     - serious
+     - Any low level of en or rst_n clears the enable synchroniser at once, and its output clears
+       the sequencer, so cal_done falls and the search restarts once en is back.
+     - reset test (Icarus, RTL and synthesised netlist) with short drops of en mid-search and after
+       cal_done; the flow's recovery and removal checks
+   * - 32
+     - ``.ci/run`` stops at ``pip install`` where python3 is the distribution's own (PEP 668).
+     - serious
+     - The Python packages go into a virtual environment under build/ (``make deps``), and CI
+       installs the venv module from Debian where it is missing.
+     - ``.ci/run`` with only the system PATH and an empty HOME
