@@ -77,37 +77,47 @@ first one that sees en:
 
 .. code-block:: text
 
-   edge        1   2   3   4   5   6   7   8   9  10  11  12  13  14  15
-   clk       _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ...
-   en       _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   detector  off  off |on ................................................| off
-   code      10000 ......................| b4 ....| b3 ....| b2 ....| b1 | b0 held
-   cal_done _____________________________________________________________/‾‾‾‾‾
-             sync     settle    trial 4   trial 3   trial 2   trial 1   trial 0
+   edge        1   2   3   4   5   6   7   8   9  10  11  12  13  14  15  16
+   en       _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   detector  off  off |on .....................................................| off
+   chop     _____________|‾‾‾|___|‾‾‾|___|‾‾‾|___|‾‾‾|___|‾‾‾|___|‾‾‾|_____________
+   code      10000 ..............| b4 ...| b3 ...| b2 ...| b1 ...| b0 ...| held
+   half step off ... on .......................................| off ...........
+   cal_done ____________________________________________________________/‾‾‾‾‾‾‾
+             sync     wake   trial 4 trial 3 trial 2 trial 1 trial 0 check
 
 Edges 1 and 2 synchronise en. Edge 3, about 16 ns after en, powers the detector and comparator up
-and switches the half step on, and the detector then settles at midscale for two cycles. Each
-bit from the MSB down is tried for two cycles: the comparator decides on the falling clock edge,
-and the logic keeps the bit at the next rising edge when tank I still needs capacitance. The edge
-that decides bit 0 (edge 15, about 112 ns after en) raises cal_done, powers the detector and
-comparator down and removes the half step. The state then freezes until en falls, and the
-oscillator runs on with the code held. Lowering en returns the logic to midscale and stops the
-tails.
+and switches the half step on. Each bit from the MSB down is then tried over two clock cycles,
+which are the two chop states of the detector. In the first the code settles and the comparator's
+sampling capacitors follow the detector output. In the second the detector's linear port is
+swapped, so the comparator sees twice the signal with the detector's own offset gone, and it
+decides on the falling clock edge. The logic keeps the bit at the next rising edge when tank I
+still needs capacitance. After bit 0 a check trial runs at the final code with the half step
+off, and the edge that ends it (edge 16, about 121 ns after en) raises cal_done and powers the
+detector and comparator down. The state then freezes until en falls, and the oscillator runs on
+with the code held.
+
+Any low level of en, however short, clears the logic at once: cal_done falls, the code returns to
+midscale, and the search starts again two edges after en returns. Lowering en also stops the
+tails. With en low the circuit draws 1.26 mW at tt (the bias and the detector's bias lines),
+which is the standby figure.
 
 .. image:: cal_transient.png
 
 The plot is the calibration at tt with +2% on tank I, from the cal bench of the sign-off run of
-7cac1e6 (transistors with the extracted qcore, logic co-simulated), drawn by ``make plots``. The
-code ends on 7 and the error held after cal_done is 0.375 degrees.
+cdbc32e (transistors with the extracted qcore, logic co-simulated), drawn by ``make plots``. The
+code ends on 7 and the error held after cal_done is 0.363 degrees.
 
 Performance
 -----------
 
 Every row of the specification and every project row, with its least, typical and greatest
 figure over the corners and mismatch samples it runs at, and where the figure comes from, from
-``signoff run signoff/berquadcal.toml`` on 7cac1e6, which ended SIGNOFF PASS. Every binding row
-is met. The amplitude imbalance after calibration is a stretch row and is missed (3.79% at
-fast_hot, sample 2, against 2%). The
+``signoff run signoff/berquadcal.toml`` on cdbc32e, which ended SIGNOFF OPEN with one project row
+on the pending list (``detector_wakeup``, 0.116 degrees at slow_cold against 0.1). Every binding
+row is met. The amplitude imbalance after calibration is a stretch row and is missed (2.82% at tt,
+sample 3, against 2%), and so is the logic bench's stretch row (1.21 degrees at 3 sigma against
+1.0). The
 corners are tt, slow_cold (ss, 1.14 V, -20 C, worst passives and HBTs) and fast_hot (ff, 1.26 V,
 105 C, best passives and HBTs). Typical is the tt figure without mismatch, or the median of the
 tt samples where the row runs only with mismatch. "Transistors" means the circuit simulated in
@@ -131,7 +141,7 @@ at seven amplitudes, which gives the core's conductance and the link from that t
 the model and the transistor core at midscale with +2% on tank I, and ``agreement_pct`` compares
 the two untrimmed errors.
 
-.. list-table:: Model parameters and agreement (model bench, sign-off run of 7cac1e6)
+.. list-table:: Model parameters and agreement (model bench, sign-off run of cdbc32e)
    :header-rows: 1
    :name: model-parameters
 
@@ -145,32 +155,32 @@ the two untrimmed errors.
      - Transistor error (deg)
      - Agreement (%)
    * - tt
-     - 2.766 / 2.728
-     - 0.313 / 0.292
-     - 1.404 / 1.466
-     - 39.7 / 40.2
-     - 0.291 / 0.275
-     - -9.63
-     - -9.88
-     - 2.6
+     - 2.735 / 2.697
+     - 0.311 / 0.288
+     - 1.392 / 1.457
+     - 39.6 / 40.1
+     - 0.297 / 0.279
+     - -9.66
+     - -9.94
+     - 2.9
    * - slow_cold
-     - 2.965 / 2.921
-     - 0.355 / 0.341
-     - 1.486 / 1.543
+     - 2.936 / 2.892
+     - 0.354 / 0.338
+     - 1.475 / 1.535
      - 38.8 / 39.4
-     - 0.261 / 0.246
-     - -9.68
-     - -9.64
-     - 0.5
+     - 0.266 / 0.250
+     - -9.70
+     - -9.67
+     - 0.3
    * - fast_hot
-     - 2.595 / 2.562
-     - 0.321 / 0.303
-     - 1.328 / 1.393
-     - 40.0 / 40.5
-     - 0.281 / 0.263
-     - -9.86
-     - -10.23
-     - 3.6
+     - 2.563 / 2.528
+     - 0.319 / 0.302
+     - 1.316 / 1.383
+     - 39.9 / 40.4
+     - 0.287 / 0.268
+     - -9.92
+     - -10.33
+     - 3.9
 
 .. image:: asymmetry_sweep.png
 
@@ -191,8 +201,9 @@ raised by the AM-to-PM term 1 + (mu_c/mu_o)^2 tan^2(psi) of the reference paper'
 
 .. image:: phase_noise.png
 
-At 1 MHz the estimate is -107.05 dBc/Hz at tt, -106.53 at slow_cold and -107.33 at fast_hot
-(sign-off run of 7cac1e6), and -106.2 at the worst crossing. The planted fault of the bias (the
+At 1 MHz the estimate is -107.18 dBc/Hz at tt, -106.66 at slow_cold and -107.50 at fast_hot
+(sign-off run of cdbc32e), and -106.2 at the worst crossing (``design/model_crossings.py`` on
+f75a15c, before the detector was chopped). The planted fault of the bias (the
 core's mirror copy at a third of its width) moves it to -96.5 to -89.3 dBc/Hz, which the sign-off
 catches.
 
@@ -222,48 +233,71 @@ ranges. The full tables and their commands are in the design benches document an
    * - slow_hot_low (ss, 1.14 V, 105 C)
      - 4.757
      - 0.758
-     - 1.140
+     - 1.089
      - 3.5
      - -106.2
    * - fast_hot_low (ff, 1.14 V, 105 C)
      - 5.198
      - 1.039
-     - 0.868
+     - 1.093
      - 16.0
      - -107.3
    * - fast_cold_high (ff, 1.26 V, -20 C)
      - 5.210
      - 1.094
-     - 1.965
+     - 2.022
      - 9.4
      - -107.7
    * - slow_bcs_passives (ss, best passives, 1.14 V, -20 C)
      - 5.185
      - 0.834
-     - 4.354
+     - 1.473
      - 1.5
      - -106.6
    * - fast_wcs_passives (ff, worst passives, 1.26 V, 105 C)
      - 4.777
      - 1.010
-     - 0.883
+     - 1.472
      - 1.2
      - -108.5
 
-Frequency, swing and detector gain come from the core and detector benches on the circuit of
-9cae384 and eda923c, the agreement and phase noise from ``design/model_crossings.py`` on f75a15c,
-before the model measured its pairs in place. The detector gain misses 1 V/rad at both fast hot
-crossings, which is an open item.
+Frequency and swing come from the core bench on the circuit of 9cae384, the detector gain from
+the chopped detector's bench on c349173 (one chop state, 0.6 Vpp per tank, schematic), and the
+agreement and phase noise from ``design/model_crossings.py`` on f75a15c, before the model
+measured its pairs in place and before the detector was chopped. The core, model and phase-noise
+benches were not run again at the crossings with the chopped detector.
 
 Mismatch and offset
 -------------------
 
-The calibration rows run three fixed-seed mismatch samples at each corner. The detector and
-comparator offset, read at 30 fixed seeds with ``make offsets`` (schematic), is 1.78 degrees
-sigma at tt and 1.81 at slow_cold, about four times the 0.5 degrees (3 sigma) that the error
-budget sets for it. The switching pairs give 2.42 degrees of it. The three samples after
-calibration stay under 3 degrees, but other draws have less margin. The README has the full
-budget.
+The detector chops its linear port and the search takes the difference of the two chop states,
+so the detector's own offset cancels and what is left is the comparator's and the mismatch
+between the two Gilbert cells. ``make offsets`` reads the offset of detector and comparator
+together at the search's own instants over 30 fixed seeds (schematic, c349173):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (deg)
+     - Sigma (deg)
+     - 3 sigma about the mean (deg)
+     - Worst (deg)
+   * - tt
+     - 0.01
+     - 0.245
+     - 0.73
+     - -0.50
+   * - slow_cold
+     - 0.01
+     - 0.281
+     - 0.84
+     - 0.70
+
+Before the chop it was 1.8 degrees at 1 sigma. The sign-off holds every one of its own 30 samples
+at tt and slow_cold within +/-0.8 degrees (row ``detector_offset``).
+
+CAL_MC_SECTION
 
 Area
 ----
@@ -301,36 +335,46 @@ Area
 Logic
 -----
 
-sar_cal is synthesisable SystemVerilog (``rtl/sar_cal.sv``). In the sign-off run of 7cac1e6:
+sar_cal is synthesisable SystemVerilog (``rtl/sar_cal.sv``). In the sign-off run of cdbc32e:
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-   * - Logic bench: sar_cal in Verilator against the model, a detector and comparator model with
-       offsets of 1.78 degrees sigma, 45 asymmetries with nulls from below code 0 to above 31
-     - 0 failures; every final code within 0.49 steps of the model's null; cal_done at most
-       115.2 ns after en
+   * - Logic bench: sar_cal in Verilator against the model and a chopped detector sampled as on
+       silicon (settling, residue, wake-up error, residual offset and noise from the transistor
+       runs, comparator firing on the falling edge), 200 draws with nulls from below code 0 to
+       above 31
+     - 0 failures; 3 sigma about zero of the error after calibration 1.21 degrees over the 156
+       draws whose null lies inside the code range, 0.91 at worst; cal_done 120.7 ns after en
    * - Reset test in Icarus, every register unknown at the start, reset at power-up and during
-       the bit trials, on the RTL and on the synthesised netlist
-     - 0 unknown outputs on both (a planted copy with a register left out of reset gives 4 and 1)
+       the bit trials, short drops of en mid-search and after cal_done, on the RTL and on the
+       synthesised netlist
+     - 0 unknown outputs on both (a planted copy with a register left out of reset gives 40 on both)
    * - Stock OpenROAD flow on sg13g2_stdcell at 125 MHz, OpenSTA on the routed design with its
-       extracted parasitics, one library corner at a time, 5% derate
-     - setup slack 1.252 ns (slow) and 1.551 ns (fast), hold slack 0.252 ns (slow) and 0.151 ns
-       (fast), 0 routing violations
+       extracted parasitics, one library corner at a time, 5% derate, recovery and removal of
+       the synchroniser's clear included
+     - setup slack 1.330 ns, hold slack 0.151 ns, recovery 6.710 ns and removal 0.157 ns at worst,
+       0 routing violations
    * - Planted logic fault (an inverted decision)
      - caught by the logic bench
 
 The worst setup path runs from cmp, which the comparator sets on the falling edge, into the code
-register. The SDC treats en as asynchronous and times rst_n's recovery and removal.
+register. en and rst_n are asynchronous: either clears the enable synchroniser at once, and the
+synchroniser's output clears the sequencer, released on a clock edge.
 
 Open items
 ----------
 
-Five figures of the detector stand open in the project's pending list, each with its best
-figure and three recorded attempts: its offset (above), its gain at the fast hot crossings
-(0.868 V/rad), its wake-up time (26.8 ns), its settling near latch at the slow cold corners (38%
-of a step left) and the change of its input capacitance at power-down (up to 1.02 fF per node).
-None is a row of the sign-off, which passes, but an integrator should know them. The amplitude
-imbalance after calibration is a stretch row and is missed at fast_hot (3.79% against 2%).
+Three items stand open in the project's pending list. The first decision after power-up reads
+0.116 degrees from its settled value at slow_cold, against the project row's 0.1 degrees, because
+the detector's common-mode loop is still settling 16 ns after wake-up. The detector's input
+capacitance still changes at power-down, by up to 1.61 fF per node and 0.42 fF per tank, against
+the rule that it must not change; the held lead moves by at most 0.093 degrees over the
+asymmetry sweep, within the project row's 0.1 degrees. And the drawn bank's steps are uneven in
+the extraction, so that at some asymmetries the calibration ends a whole step or more from the
+null (9 of 42 points of the asymmetry sweep, up to 1.85 degrees). Every binding row still holds
+with margin, but an integrator should expect up to about 2 degrees at unlucky asymmetries until
+the bank is redrawn. The amplitude imbalance after calibration (2.82% against 2%) and the logic
+bench's error at 3 sigma (1.21 against 1.0 degrees) are stretch rows and are missed.

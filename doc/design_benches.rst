@@ -962,40 +962,27 @@ corner the script prints the mean of the error after calibration (the lead minus
 signed), three standard deviations of that error about its mean, the largest error in magnitude,
 and how many seeds end above 1.0 and above 3.0 degrees. The table goes to ``doc/cal_mc.csv``.
 
-Neither sweep has been run in full. Both were tried on a subset with the circuit of 4403ca0,
-which has no chop, no hold and no check trial (``make asymmetry-cal ASYM_CAL_ARGS="--corners tt
---asym 0.02,-0.02"`` and ``make cal-mc CAL_MC_ARGS="--corners tt --count 2"``, scripts of
-a1f4a85, extracted qcore). Every run fails the check trial, as it must on that circuit, and the
-figures read before it are:
+Both sweeps ran in full on the circuit of c5d365a (chopped detector, sampling comparator, the
+logic with its check trial), with ``python3 design/asymmetry_cal.py --corners slow_cold,tt --jobs
+5`` and ``python3 design/cal_mc.py --jobs 3`` side by side with a whole sign-off.
 
-.. list-table::
-   :header-rows: 1
+.. image:: asymmetry_cal.png
 
-   * - Run (tt)
-     - Untrimmed error (deg)
-     - Lead minus 90 after calibration (deg)
-     - Final code
-   * - +2% on I, no mismatch
-     - 9.119
-     - -0.375
-     - 7
-   * - -2% on I, no mismatch
-     - 6.357
-     - +0.154
-     - 22
-   * - +2% on I, seed 200001
-     - 9.883
-     - +0.769
-     - 4
-   * - +2% on I, seed 200002
-     - 7.894
-     - +0.786
-     - 7
+The untrimmed lead falls by 3.89 degrees per percent at slow_cold and 3.98 at tt, which makes half
+a step 0.49 and 0.50 degrees and the bounds 0.69 and 0.70 degrees. 33 of the 42 points end
+inside their bound, and every run passes the held-state and check-trial checks. The nine misses
+(seven at slow_cold, two at tt) are listed in ``doc/asymmetry_cal.csv`` and end 0.69 to 1.85
+degrees from quadrature, all with the lead below 90 degrees. Reading the leads trial by trial
+(the lead over the 5 ns before each decision against the bit that the logic kept), three of the
+210 decisions went against the lead, at slow_cold with -0.75% and -2.5% and at tt with -1.5%,
+each with the tanks 0.06 to 0.16 degrees from quadrature. Every other decision agreed with it. The
+misses come from the drawn bank, whose steps are uneven in the extraction, so that a decision
+near the null can leave the code a whole step or more away (the failure notes, "Trim bank steps
+uneven on the drawn core"). The worst, 1.85 degrees at slow_cold and +1.75%, sits where the step
+from code 7 to code 8 is about three steps wide. The power-down shift stayed within -0.093 and
++0.021 degrees at every point, and cal_done at 120.65 ns. The sweep took 11,776 CPU-seconds.
 
-The two asymmetries give an untrimmed slope of -3.869 degrees per percent and half a step of
-0.485 degrees, so the bound is 0.685 degrees, and both points are inside it. The run at +2%
-without mismatch gave the same figures in all three runs of it. The standby power before enable
-read 1.083 mW in both asymmetry runs.
+CAL_MC_RESULTS
 
 Chopped detector
 ----------------

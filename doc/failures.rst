@@ -474,3 +474,19 @@ nodes and cp down from vdd, and the common-mode loop then takes about 15 ns to s
 vbl and on vcas left it at 0.145 degrees, parking the fold nodes and cp at vbw instead of vdd
 gave 0.151 (and 0.18 at fast_hot), and an RC of about 1 ns on the load supply switch gave 0.145.
 A 6 ns RC there let the sinks pull the outputs to 0.2 V instead. None was kept.
+
+Trim bank steps uneven on the drawn core
+----------------------------------------
+``make asymmetry-cal`` ended nine of 42 points (seven at slow_cold) more than half a step plus
+0.2 degrees from quadrature, 0.69 to 1.85 degrees off, although only three of its 210 decisions
+went against the lead that the tanks held at them, each within 0.16 degrees of quadrature.
+Reading the leads trial by trial (cal bench at slow_cold and -1.5%, extracted qcore) showed why: switching d0 on moved the lead by -1.47 degrees, d1 alone by
+-1.28 degrees, so code 22 sat between codes 20 and 21, and the half step moved it by 0.98 degrees
+against a step of about 1 degree. The same point on the schematic core ended 0.27 degrees from
+quadrature. In the extraction the switched-node buses of neighbouring groups couple by 17 to
+20 fF in bank I and 22 to 33 fF in bank Q, as much as a small group's own capacitors, so an off
+node's capacitance to ground depends on the state of the next group and the steps no longer scale
+with the unit count. We take that coupling as the cause from the netlist; no run with those
+capacitors removed was made. The fix is a bus layout that holds each group's off node to its own
+units (spaced buses or a grounded track between them), which goes with the redrawn qcore and is
+not in this design yet. The misses stay in the sweep's table and in ``signoff/pending``.

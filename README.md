@@ -71,34 +71,52 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 
 ## Results
 
-`signoff run signoff/berquadcal.toml` on 7cac1e6 ends SIGNOFF PASS (11 minutes 38 seconds on 8
-cores), and `signoff run signoff/qcore.toml` on f7ce0f8, with the same layout, ends SIGNOFF PASS
-(zero DRC errors, LVS match, trim reach). qcore is simulated from its extracted layout (Magic's
-C-only extraction, parallel sub-units merged), the bias, detector, comparator and inductors as
-schematics. The corners are tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 105 C),
-with three fixed-seed mismatch samples where the row asks for them. The datasheet has every row
-with its least, typical and greatest figure and its source. The main ones:
+`signoff run signoff/berquadcal.toml` on cdbc32e ends SIGNOFF OPEN: 34 of its 35 row checks and
+all three faults pass, and the one that fails, `detector_wakeup` (0.116 degrees against 0.1 at
+slow_cold), stands in `signoff/pending`. Every row of the specification is met. `signoff run
+signoff/qcore.toml` on d2d0e88, with the same layout, ends SIGNOFF PASS (zero DRC errors, LVS
+match, trim reach). qcore is simulated from its extracted layout (Magic's C-only extraction,
+parallel sub-units merged), the bias, detector, comparator and inductors as schematics. The
+corners are tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 105 C), with three
+fixed-seed mismatch samples where the row asks for them and 30 for the detector's offset. The
+datasheet has every row with its least, typical and greatest figure and its source. The main
+ones:
 
 | Row | Limit | Result (worst) | Source |
 |---|---|---|---|
-| Frequency | 4.5 to 5.5 GHz | 4.726 to 5.149 GHz | transistors, extracted core |
-| Start-up to 90% of amplitude | at most 10 ns | 6.46 ns | transistors |
-| Swing of the weaker phase | at least 0.6 Vpp | 0.789 Vpp | transistors, extracted core |
-| Quadrature error after calibration, +2% on I, every corner and sample | at most 3.0 deg | 2.04 deg | transistors, logic co-simulated |
-| The same, -2% on I, tt with mismatch | at most 3.0 deg | 1.36 deg | transistors, logic co-simulated |
-| Untrimmed error at midscale, +2% on I | printed | 6.76 to 11.09 deg | transistors |
-| cal_done after enable | at most 150 ns | 112.6 ns | transistors, logic co-simulated |
-| Supply power after calibration, tt | at most 12 mW | 7.81 mW | transistors |
-| Phase noise at 1 MHz | at most -100 dBc/Hz | -106.5 dBc/Hz (slow_cold) | model, Leeson estimate from .noise |
-| Phase noise at 1 MHz, tt (stretch) | at most -104 dBc/Hz | -107.0 dBc/Hz | model |
-| Model against transistors, untrimmed error at +2% | within 25% | 3.6% (fast_hot) | model, transistors |
-| Logic bench failures | 0 | 0 of 45 runs | logic, model |
+| Frequency | 4.5 to 5.5 GHz | 4.716 to 5.137 GHz | transistors, extracted core |
+| Start-up to 90% of amplitude | at most 10 ns | 6.31 ns | transistors |
+| Swing of the weaker phase | at least 0.6 Vpp | 0.798 Vpp | transistors, extracted core |
+| Quadrature error after calibration, +2% on I, every corner and sample | at most 3.0 deg | 1.70 deg | transistors, logic co-simulated |
+| The same, -2% on I, tt with mismatch | at most 3.0 deg | 0.51 deg | transistors, logic co-simulated |
+| Untrimmed error at midscale, +2% on I | printed | 6.93 to 11.28 deg | transistors |
+| cal_done after enable | at most 150 ns | 120.65 ns | transistors, logic co-simulated |
+| Supply power after calibration, tt | at most 12 mW | 7.99 mW | transistors |
+| Phase noise at 1 MHz | at most -100 dBc/Hz | -106.7 dBc/Hz (slow_cold) | model, Leeson estimate from .noise |
+| Phase noise at 1 MHz, tt (stretch) | at most -104 dBc/Hz | -107.2 dBc/Hz | model |
+| Model against transistors, untrimmed error at +2% | within 25% | 3.9% (fast_hot) | model, transistors |
+| Logic bench failures | 0 | 0 of 200 runs | logic, model |
 | Unknown outputs after reset | 0 | 0 | logic |
-| Setup and hold slack, routed, slow and fast, 5% derate | at least 0 | 1.252 and 0.151 ns | logic |
+| Setup and hold slack, routed, slow and fast, 5% derate | at least 0 | 1.330 and 0.151 ns | logic |
 | Routing violations | 0 | 0 | logic |
-| Amplitude imbalance after calibration (stretch) | at most 2% | 3.79% (fast_hot), missed | transistors |
+| Amplitude imbalance after calibration (stretch) | at most 2% | 2.82% (tt, sample 3), missed | transistors |
 
-The project's own rows (forward Vbc at the corners and two crossings, start-up in the whole
+The project's rows for the offset-cancelled search, from the same run:
+
+| Row | Limit | Result (worst) | Source |
+|---|---|---|---|
+| `detector_offset`, 30 samples at tt and slow_cold | within +/-0.8 deg | -0.50 to +0.70 deg | transistors, schematic |
+| `detector_residue`, every corner | at most 3% of the step | 0.19% | transistors, schematic |
+| `detector_wakeup`, every corner | at most 0.1 deg | 0.116 deg (slow_cold), missed | transistors, schematic |
+| `detector_gain_crossings`, ff at 1.14 V and 105 C | at least 1.0 V/rad | 1.093 V/rad | transistors, schematic |
+| `powerdown_shift`, every corner, +2% on I | within +/-0.1 deg | -0.004 to +0.005 deg | transistors, logic co-simulated |
+| `quad_error_turn_neg`, slow_cold, -1.5% on I, no mismatch | at most 3.0 deg | 0.95 deg | transistors, logic co-simulated |
+| `quad_error_turn_pos`, slow_cold, +1% on I, no mismatch | at most 3.0 deg | 0.69 deg | transistors, logic co-simulated |
+| `logic_error`, 3 sigma about zero over 156 draws | at most 1.5 deg | 1.21 deg | logic, model |
+| `logic_error_stretch` | at most 1.0 deg | 1.21 deg, missed | logic, model |
+| `standby_power`, tt, en low (printed) | none | 1.26 mW | transistors |
+
+The project's earlier rows (forward Vbc at the corners and two crossings, start-up in the whole
 circuit, the swing across the detector's power-down, the forced wrong rotation, the detector gain
 hot at low supply and the rppd noise check) are met as well. The three planted faults (the
 inductor without its mutual coupling, the bias's core copy at the unit width and an inverted
@@ -190,19 +208,22 @@ synchroniser's clear of the sequencer as recovery and removal checks.
 The logic bench runs the register against the model and a detector that is chopped and sampled
 as above. Its card, at the top of `scripts/logic_bench.py`, holds the detector's settling time
 constant at tt and slow_cold (the draws take them in turn), the share of the previous phase step
-left at the decision, the wake-up drift, the residual offset, the offset that the chopping
-cancels and the comparator's noise. Each of 200 draws has its own asymmetry (the null runs from
--4.4 to 35.2 codes), offsets and noise. The final code must be the code nearest the null shifted
-by the draw's residual offset. A draw may end on the neighbour code only when the null lies
-within the guard of the trial that decided that boundary, which is what the card's residue,
-drift and noise (4 sigma) can move that decision by. For example, a null at 23.38 after a first
-trial 8 codes away may end on 24, since 3% of a 7.3 degree step moves the decision of the trial
-at 24 by 0.22 degrees. On 95caf8c all 200 draws pass, 10 of them on the neighbour code within
-their guard, and over the 157 draws whose null lies inside the code range the quadrature error
-after calibration is 0.06 degrees on average, 1.17 degrees at 3 sigma about zero and 0.87 at
-worst. A copy that truncates (half_en never on) fails 45 of the 200 draws and gives 1.81
-degrees at 3 sigma, and the planted inverted decision fails all 200. The bench takes 23
-CPU-seconds (19.5 user, 3.6 system) on this machine.
+left at the decision, the error of the first decision after wake-up, the residual offset, the
+offset that the chopping cancels and the comparator's noise, each from the transistor run that
+its comment names (the noise is an estimate from kT/C). Each of 200 draws has its own asymmetry
+(the null runs from -4.4 to 35.2 codes), offsets and noise. The final code must be the code
+nearest the null shifted by the draw's residual offset. A draw may end on the neighbour code
+only when the null lies within the guard of the trial that decided that boundary, which is what
+the card's residue, wake-up error and noise (4 sigma) can move that decision by. With the card of
+c5d365a all 200 draws pass, 6 of them on the neighbour code within their guard, and over the
+156 draws whose null lies inside the code range the quadrature error after calibration is
+0.07 degrees on average, 1.21 degrees at 3 sigma about zero and 0.91 at worst
+(`python3 scripts/logic_bench.py` on c5d365a, model). That meets the project row `logic_error`
+(1.5 degrees) and misses its stretch row at 1.0 degree. Most of it is the rounding to a step of
+about 1 degree, which alone gives 0.29 degrees at 1 sigma, and the rest the 0.28 degrees of
+residual offset. A copy that truncates (half_en never on) fails 45 of the 200 draws with the
+earlier card, and the planted inverted decision fails all 200. The bench takes about 35
+CPU-seconds on this machine.
 
 ### Offset budget
 
@@ -225,6 +246,34 @@ at 30 samples at tt and slow_cold. Before the chop the offset was 1.8 degrees at
 from the switching pairs' duty cycle. The 3 sigma total is still above the 0.8 degrees of the
 plan's two offset terms together. The group runs, the input capacitance and the comparator are
 in `doc/design_benches.rst`.
+
+### Calibration over asymmetry and mismatch
+
+`make asymmetry-cal` runs the whole-circuit calibration with no mismatch from -2.5% to +2.5% on
+tank I in 0.25% steps at tt and slow_cold, and judges each point against half a step plus
+0.2 degrees (0.69 degrees at slow_cold, 0.70 at tt). On c5d365a (extracted qcore, logic
+co-simulated) 33 of the 42 points end inside it. The nine misses end 0.69 to 1.85 degrees from
+quadrature, all with the lead below 90 degrees, and they stay in the table as listed misses
+(`doc/asymmetry_cal.csv`, plot in the datasheet). Read trial by trial against the lead that the
+tanks held over each decision, three of the sweep's 210 decisions went against it (slow_cold at
+-0.75% and -2.5%, tt at -1.5%), each with the tanks 0.06 to 0.16 degrees from quadrature. What turns a near-null decision into
+a whole step or more is the drawn bank, whose steps are uneven in the extraction. At slow_cold and -1.5%, switching d0 on moved
+the lead by -1.47 degrees and d1 alone by -1.28 degrees, so code 22 sat between codes 20 and 21,
+and the step from code 7 to code 8 is about three steps wide. The switched-node buses of
+neighbouring groups couple by 17 to 33 fF in the extraction, as much as a small group's own
+capacitors, so an off node's capacitance depends on the next group's state. The same point on the
+schematic core ends 0.27 degrees from quadrature. The fix belongs to a redrawn bank (spaced or
+shielded buses), and the item stands in `signoff/pending` as `asymmetry_cal`. The two slow_cold
+points where the search turns closest to the null, -1.5% (the trial at code 20 read 0.04 degrees
+from quadrature right after the search turned down at 24) and +1%, are the project rows
+`quad_error_turn_neg` and `quad_error_turn_pos`.
+
+CAL_MC_README
+
+The power-down shift stays within -0.093 and +0.021 degrees over the sweep. It grows with the
+last step of the code, because the check trial's window opens 6 ns after the final code is set
+and the bank's off nodes are still settling then (about 0.01 degrees per ns at slow_cold), so the
+figure holds some of the bank's settling as well as the power-down.
 
 ### Crossings
 
@@ -278,19 +327,55 @@ make typical     # one calibration at tt with +2% on tank I, printing its figure
 make test        # the measurement, netlist and logic tests (pytest)
 ```
 
-`make typical` draws and extracts qcore first, then runs one calibration at tt with +2% on tank I
-(`--samples 0`, no mismatch). The same run at slow_cold on a777ba6 took 204.5 CPU-seconds (3 minutes
-27 seconds of one core) on the machine where it was timed, and tt costs about the same.
+`make typical` builds the Python environment, the logic and the model, draws and extracts qcore,
+then runs one calibration at tt with +2% on tank I (`--samples 0`, no mismatch). It takes about
+200 CPU-seconds, three to four minutes of one core, and prints one line of figures from the cal
+post script, then signoff's verdict on each row that the run bears on. Those lines say "met on
+the schematic" because the bias, detector, comparator and inductors are schematics, even though
+qcore is its extraction, and the run ends with "Not a sign-off", since only `signoff run` signs
+off. The figures, with what the same run printed in the sign-off of cdbc32e:
+
+| Figure | Meaning | tt, +2% |
+|---|---|---|
+| `kick_density_pa` | noise current of the start-up kick across each tank at 5 GHz (pA/rtHz), from .noise before the transient | 6.73001 |
+| `tank_i_90_ns` | enable to tank I holding 90% of its amplitude (ns) | 5.281 |
+| `tank_q_90_ns` | the same for tank Q (ns) | 4.917 |
+| `window_open_ns` | enable to the detector's wake-up, pd falling (ns) | 16.659 |
+| `startup_ns` | the later of the two start-up times (ns) | 5.281 |
+| `untrimmed_error_deg` | distance of the lead from 90 degrees at midscale, half step on, 8 to 16 ns after pd falls | 9.344 |
+| `untrimmed_lead_deg` | that lead, signed (deg) | 80.656 |
+| `held_swing_drift_pct` | change of the weaker swing between the two halves of the held window (%) | 0.004 |
+| `held_phase_drift_deg` | change of the lead between the two halves (deg) | 0.0002 |
+| `held_current_drift_pct` | change of the supply current between the two halves (%) | 0.066 |
+| `swing_change_pct` | change of the weaker swing from the 6 ns before cal_done to the held state (%) | 0.509 |
+| `quad_error_deg` | the headline: distance of the held lead from 90 degrees, detector down | 0.363 |
+| `lead_deg` | held lead of I over Q (deg) | 89.637 |
+| `rotation` | 1 while I leads Q | 1 |
+| `code_final` | held code, 16 at midscale | 7 |
+| `cal_done_ns` | enable to cal_done (ns) | 120.649 |
+| `power_mw` | supply power held after calibration, the IP's supply and its reference current (mW) | 8.038 |
+| `amp_imbalance_pct` | difference of the I and Q swings held (%) | 1.024 |
+| `freq_ghz` | held frequency (GHz) | 4.9179 |
+| `standby_mw` | supply power with en low, before enable (mW) | 1.2576 |
+| `check_lead_deg` | lead over the last 10 ns of the check trial, final code, half step off, detector on (deg) | 89.632 |
+| `powerdown_shift_deg` | held lead minus that check lead, what the power-down alone moves (deg) | 0.005 |
+
+A newcomer should expect the search to end on code 7 at tt with +2% on tank I, the error after
+calibration well under a degree and the three drift figures near zero. A run that stops
+with "cal_post:" and a reason has failed one of the checks of the held state or the check trial,
+and prints no figure after that point.
 
 The project needs `signoff`, the sign-off command installed on these machines, besides ngspice
 with XSPICE, Icarus Verilog, Verilator, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts
 (`$FLOW_HOME`, platform ihp-sg13g2), KLayout with its Python module, Magic, Netgen, GNU make and
-Python 3 with numpy and pytest (matplotlib for `make plots` only). `make signoff` runs `signoff run signoff/berquadcal.toml`, and
+Python 3 with its venv module. `make deps` makes a virtual environment under build/ and installs
+numpy, scipy and pytest there (matplotlib too for the plots), because a distribution's own python3
+refuses pip, and the Makefile puts that environment first on PATH. `make signoff` runs `signoff run signoff/berquadcal.toml`, and
 `signoff run signoff/qcore.toml` signs off the drawn core. Only a run whose last line is SIGNOFF
 PASS is signed off. Until the whole specification is built the whole-circuit run ends SIGNOFF
 OPEN, and every row, cell or fault that is not met or not built stands in `signoff/pending`
-with its reason. CI (`.ci/run`) installs the Python packages (and Verilator from Debian where it is
-missing), stops with a message naming any other tool that is missing, builds the logic, the
+with its reason. CI (`.ci/run`) installs the venv module and Verilator from Debian where they are missing, makes
+the virtual environment, stops with a message naming any other tool that is missing, builds the logic, the
 model, the layout and its extraction, runs `make test` and both sign-offs, and prints
 `signoff/pending`.
 
