@@ -297,7 +297,37 @@ together at the search's own instants over 30 fixed seeds (schematic, c349173):
 Before the chop it was 1.8 degrees at 1 sigma. The sign-off holds every one of its own 30 samples
 at tt and slow_cold within +/-0.8 degrees (row ``detector_offset``).
 
-CAL_MC_SECTION
+The whole calibration was run over 20 mismatch seeds that no sign-off row draws (200001 to
+200020), with +2% on tank I, on the extracted qcore with the logic co-simulated (``make cal-mc
+JOBS=6`` on 072a263, ``doc/cal_mc.csv``). The error is the lead of I over Q less 90 degrees after
+cal_done:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (deg)
+     - 3 sigma about the mean (deg)
+     - Worst (deg)
+     - Above 1.0 deg
+     - Above 3.0 deg
+   * - tt
+     - +0.04
+     - 1.64
+     - -1.43
+     - 1 of 20
+     - 0 of 20
+   * - slow_cold
+     - -0.30
+     - 2.17
+     - -1.74
+     - 4 of 20
+     - 0 of 20
+
+Every part stays inside the 3.0-degree limit, but the spread is about twice what the offset
+above gives. The worst parts all end on code 8, where the drawn bank's step from code 7 is about
+three steps wide, and the same parts move by up to -0.164 degrees at power-down (slow_cold), more
+than the 0.1 degrees held without mismatch. Both are open items of the drawn bank.
 
 Area
 ----

@@ -962,9 +962,11 @@ corner the script prints the mean of the error after calibration (the lead minus
 signed), three standard deviations of that error about its mean, the largest error in magnitude,
 and how many seeds end above 1.0 and above 3.0 degrees. The table goes to ``doc/cal_mc.csv``.
 
-Both sweeps ran in full on the circuit of c5d365a (chopped detector, sampling comparator, the
-logic with its check trial), with ``python3 design/asymmetry_cal.py --corners slow_cold,tt --jobs
-5`` and ``python3 design/cal_mc.py --jobs 3`` side by side with a whole sign-off.
+The asymmetry sweep ran in full on the circuit of c5d365a (chopped detector, sampling comparator,
+the logic with its check trial), with ``python3 design/asymmetry_cal.py --corners slow_cold,tt
+--jobs 5`` beside a whole sign-off. The mismatch sweep ran on 072a263, which holds the same
+circuit, benches and logic as c5d365a (only sign-off rows and documents differ), as ``make cal-mc JOBS=6``
+beside two single-bench runs.
 
 .. image:: asymmetry_cal.png
 
@@ -982,7 +984,43 @@ uneven on the drawn core"). The worst, 1.85 degrees at slow_cold and +1.75%, sit
 from code 7 to code 8 is about three steps wide. The power-down shift stayed within -0.093 and
 +0.021 degrees at every point, and cal_done at 120.65 ns. The sweep took 11,776 CPU-seconds.
 
-CAL_MC_RESULTS
+``make cal-mc JOBS=6`` on 072a263 (extracted qcore, logic co-simulated, +2% on tank I) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (deg)
+     - 3 sigma about the mean (deg)
+     - Worst (deg)
+     - Above 1.0 deg
+     - Above 3.0 deg
+     - No mismatch (deg)
+   * - tt
+     - +0.039
+     - 1.643
+     - -1.428 (seed 200017, code 8)
+     - 1 of 20
+     - 0 of 20
+     - -0.363
+   * - slow_cold
+     - -0.300
+     - 2.167
+     - -1.737 (seed 200003, code 8)
+     - 4 of 20
+     - 0 of 20
+     - +0.048
+
+All 42 runs passed the held-state and check-trial checks, and cal_done came at 120.65 ns in each.
+The final codes spread from 3 to 8 at tt and from 4 to 8 at slow_cold, with the untrimmed error
+between 6.47 and 12.32 degrees. Five of the six parts above 0.9 degrees end on code 8, four of
+them below the null, where the step from code 7 to code 8 is about three steps wide. The spread
+is about twice the offset's (3 sigma 0.73 and 0.84 degrees in ``make offsets``), so the drawn
+bank's uneven steps are the larger share of it. The power-down shift stayed within -0.164 and
++0.065 degrees. The four parts past 0.1 degrees (-0.164, -0.121 and -0.103 at slow_cold, -0.13 at
+tt) end on code 8 or code 4, after a large last step, whose off nodes are still settling when the
+check trial reads. They are listed in ``signoff/pending`` as ``powerdown_shift_mismatch``. The 42
+runs took 9,283 CPU-seconds.
 
 Chopped detector
 ----------------

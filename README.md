@@ -268,7 +268,24 @@ points where the search turns closest to the null, -1.5% (the trial at code 20 r
 from quadrature right after the search turned down at 24) and +1%, are the project rows
 `quad_error_turn_neg` and `quad_error_turn_pos`.
 
-CAL_MC_README
+`make cal-mc JOBS=6` on 072a263 ran the whole circuit (extracted qcore, logic co-simulated) with
++2% on tank I at 20 mismatch seeds that no sign-off row draws (200001 to 200020). The error after
+calibration is the lead of I over Q less 90 degrees (`doc/cal_mc.csv`):
+
+| Corner | Mean (deg) | 3 sigma about the mean (deg) | Worst (deg) | Above 1.0 deg | Above 3.0 deg | No mismatch (deg) |
+|---|---|---|---|---|---|---|
+| tt | +0.04 | 1.64 | -1.43 | 1 of 20 | 0 of 20 | -0.36 |
+| slow_cold | -0.30 | 2.17 | -1.74 | 4 of 20 | 0 of 20 | +0.05 |
+
+Every run held a steady state after cal_done at 120.65 ns. The spread is about twice what the
+detector's offset gives on its own (3 sigma 0.73 and 0.84 degrees), and the four worst parts
+(-1.74, -1.66 and -1.16 degrees at slow_cold, -1.43 at tt) all end on code 8 below the null. That
+is the bank's wide step from code 7 to code 8 again, so the uneven steps of the drawn bank are the
+larger share of the spread. The same parts give the largest power-down shifts, -0.164 degrees at
+slow_cold and -0.13 at tt, past the 0.1 degrees that `powerdown_shift` holds without mismatch,
+because the last step is the wide one and the bank's off nodes are still settling when the check
+trial reads. That stands in `signoff/pending` as `powerdown_shift_mismatch`. The 42 runs took
+9,283 CPU-seconds, six at once.
 
 The power-down shift stays within -0.093 and +0.021 degrees over the sweep. It grows with the
 last step of the code, because the check trial's window opens 6 ns after the final code is set
