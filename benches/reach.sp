@@ -53,20 +53,35 @@ let c = vector(5)
 op
 let c[4] = v(vdd)
 
-* code 00000
+* the tank inductor's own capacitance at 5 GHz
 ac lin 1 5e9 5e9
-let c[0] = imag((i(Vin) - i(Vip))/2)/w
 let c[3] = 1/(w*imag(1/((i(Vln) - i(Vlp))/2)))
 
-* code 11111
+* every code of tank I, half step off
+* Each analysis opens a new plot, so the loop's vectors live in the const plot and the loop
+* returns to it after each run.
+setplot const
 let supply = c[4]
-alter Vd4 dc = $&supply
-alter Vd3 dc = $&supply
-alter Vd2 dc = $&supply
-alter Vd1 dc = $&supply
-alter Vd0 dc = $&supply
-ac lin 1 5e9 5e9
-let c[1] = imag((i(Vin) - i(Vip))/2)/w
+let codes = vector(32)
+let k = 0
+while k < 32
+  let level4 = floor(k/16)*supply
+  let level3 = floor(k/8 - 2*floor(k/16))*supply
+  let level2 = floor(k/4 - 2*floor(k/8))*supply
+  let level1 = floor(k/2 - 2*floor(k/4))*supply
+  let level0 = (k - 2*floor(k/2))*supply
+  alter Vd4 dc = $&level4
+  alter Vd3 dc = $&level3
+  alter Vd2 dc = $&level2
+  alter Vd1 dc = $&level1
+  alter Vd0 dc = $&level0
+  ac lin 1 5e9 5e9
+  let codes[k] = imag((i(Vin) - i(Vip))/2)/w
+  setplot const
+  let k = k + 1
+end
+let c[0] = codes[0]
+let c[1] = codes[31]
 
 * the reference bank, tank Q driven and tank I at AC ground
 alter @Vip[acmag] = 0
@@ -94,5 +109,30 @@ echo "c_tank_ff = $&c_tank"
 echo "reach_down_pct = $&down"
 echo "reach_up_pct = $&up"
 echo "reach_pct = $&reach"
+
+* each code's capacitance and its step against the mean step (LSB) of the whole range
+let lsb = (codes[31] - codes[0])/31
+let dnl_max = 0
+let k = 0
+while k < 32
+  let value = codes[k]*1e15
+  set code = "$&k"
+  if k < 10
+    set code = "0$&k"
+  end
+  echo "c_i_code_{$code}_ff = $&value"
+  if k < 31
+    let dnl = (codes[k+1] - codes[k])/lsb - 1
+    if abs(dnl) > abs(dnl_max)
+      let dnl_max = dnl
+    end
+  end
+  let k = k + 1
+end
+let lsb_ff = lsb*1e15
+let dnl_max_lsb = abs(dnl_max)
+echo "lsb_ff = $&lsb_ff"
+echo "dnl_signed_lsb = $&dnl_max"
+echo "dnl_max_lsb = $&dnl_max_lsb"
 .endc
 .end
