@@ -230,9 +230,9 @@ def cap(cell, x, y, size, count=1, height=None):
 # and I and Q share one centroid. Both banks hold the same group in every row.
 COLUMN = 3.6
 ROW = 4.9
-CENTRE_GAP = 8.0
+CENTRE_GAP = 14.0
 COLUMNS = ["ip", "ip", "qp", "qp", "qn", "qn", "in", "in", "qn", "qn", "ip", "ip", "in", "in", "qp", "qp"]
-ROWS = ["d4", "d4", "d4", "d4", "d3", "d3", "d2", "d1", "mixed", "d2", "d3", "d3", "d4", "d4", "d4", "d4"]
+ROWS = ["d1", "mixed", "d2", "d2", "d4", "d4", "d4", "d4", "d4", "d4", "d4", "d4", "d3", "d3", "d3", "d3"]
 # In the mixed row each run holds either both d0 units or the two half units, so none of these
 # single-row groups needs a bus.
 MIXED = {"ip": ["d0", "d0", "hf", "hs"], "in": ["hf", "hs", "d0", "d0"], "qp": ["hf", "hs", "d0", "d0"],
@@ -248,13 +248,20 @@ STRAP_ABOVE = 4.85
 STRAP_BELOW = 0.75
 # bus of each run, by run index
 ROUTES = {"ip": {0: "L", 5: "C"}, "in": {3: "C", 6: "R"}, "qp": {1: "L", 7: "R"}, "qn": {2: "C", 4: "C"}}
-BUS_PITCH = 0.8
-JOIN_PITCH = 0.6
+BUS_PITCH = 2.0
+GATE_PITCH = 0.8
+SHIELD_PITCH = 1.0
+JOIN_PITCH = 0.75
+# d1 and d2 are strapped along their own rows: bank I on Metal5 in the gaps, bank Q on Metal4
+# under the plates. The gap between the two d2 rows holds one strap for their n sides.
+ALONG_ROW = ["d2", "d1"]
+SHARED_GAP = 5.3
+Q_LEVELS = (1.3, 2.6)
 PARK_TRACKS = {"I": 2.75, "Q": 1.4}
 G_TRACK = 4.05
 TRACK_PITCH = 0.55
 CAP_Y = 2.2
-PARK_BUS = 18.8
+PARK_BUS = 27.6
 
 
 def unit_cell():
@@ -326,6 +333,38 @@ def tap(cell, kind, x, y, w, l):
     place(cell, pcell(kind, w=f"{w}u", l=f"{l}u"), x, y)
 
 
+PAD_Y = 1.95
+D0_STUB = 12.0
+D4_STUB = 6.4
+# The reference bank's d4 is its only group that is off, and wider buses give its off nodes the
+# capacitance that centres the reference between codes 00000 and 11111.
+REFERENCE_BUS = 0.8
+D4_STUBS = {("a", "I", "d4", "L"): 1, ("b", "I", "d4", "C"): -1, ("a", "Q", "d4", "R"): -1, ("b", "Q", "d4", "C"): 1}
+D2_LINK_I = 3.6
+D2_LINK_Q = 1.0
+
+
+def strap_of(row, bank_name, side_name, group, above):
+    """The metal and height in the row of the strap that a unit's switched node joins, or None."""
+    if group in ("hf", "hs"):
+        return None, None
+    # The two d0 units of a run sit side by side. Bank I's are joined above the mixed row, whose gap
+    # is the taller, and bank Q's at their Metal4 pads.
+    if group == "d0":
+        return ("M5", STRAP_ABOVE) if bank_name == "I" else ("M4", PAD_Y)
+    if group not in ALONG_ROW:
+        return "M5", STRAP_ABOVE if above else STRAP_BELOW
+    rows = [index for index, name in enumerate(ROWS) if name == group]
+    upper = len(rows) > 1 and row == rows[-1]
+    if bank_name == "Q":
+        return "M4", Q_LEVELS[(side_name == "b") != upper]
+    if side_name == "a":
+        return "M5", STRAP_ABOVE if upper else SHARED_GAP - ROW
+    if len(rows) == 1:
+        return "M5", SHARED_GAP
+    return "M5", SHARED_GAP - ROW if upper else SHARED_GAP
+
+
 def bank(cell, x0, y0):
     """Both banks, their group lines and drivers, with column 0 at x0 and the drivers' control
     tracks starting at y0. Returns the tank stripes, the control tracks and the rails."""
@@ -357,7 +396,7 @@ def bank(cell, x0, y0):
     # gate and join buses: I's gates on the left, Q's on the right, the join buses at the edges and
     # in the centre gap
     buses = {}
-    joined = ["d4", "d3", "d2", "d1"]
+    joined = ["d4", "d3"]
     centre = x0 + width / 2
     buses[("park", "I")] = x0 - PARK_BUS
     buses[("park", "Q")] = x0 + width + PARK_BUS
@@ -367,12 +406,25 @@ def bank(cell, x0, y0):
              + [("a", "Q", g, "R") for g in joined])
     middle = ([("b", "I", g, "C") for g in joined] + [("b", "Q", g, "C") for g in joined]
               + [("a", "I", g, "C") for g in joined])
-    for i, (key_left, key_right) in enumerate(zip(left, right)):
-        buses[key_left] = x0 - 6.2 - BUS_PITCH * i
-        buses[key_right] = x0 + width + 6.2 + BUS_PITCH * i
-    for i, key in enumerate(middle):
-        buses[key] = centre + 0.6 * (i - (len(middle) - 1) / 2)
+    # a vss track between two switched-node buses side by side
+    shields = []
+
+    def lay_out(keys, x, sign):
+        for previous, key in zip([None] + keys, keys):
+            if previous is None:
+                pass
+            elif previous[0] in "ab" and key[0] in "ab":
+                shields.append(x + sign * SHIELD_PITCH)
+                x += 2 * sign * SHIELD_PITCH
+            else:
+                x += sign * (GATE_PITCH if previous[0] == key[0] == "g" else BUS_PITCH)
+            buses[key] = x
+
+    lay_out(left, x0 - 6.2, -1)
+    lay_out(right, x0 + width + 6.2, 1)
+    lay_out(middle, centre - SHIELD_PITCH * (len(middle) - 1), 1)
     bus_span = {}
+    d2_links = {}
 
     def use_bus(key, y):
         low, high = bus_span.get(key, (y, y))
@@ -418,7 +470,6 @@ def bank(cell, x0, y0):
                     g_tracks[key] = y + G_TRACK + TRACK_PITCH * len(g_tracks)
         for bank_name in ("I", "Q"):
             above = ((index - 1) % 2 == 0) == (bank_name == "I")
-            a_y = y + (STRAP_ABOVE if above else STRAP_BELOW)
             park_y = y + PARK_TRACKS[bank_name]
             segments = {}
             for column in range(16):
@@ -438,26 +489,54 @@ def bank(cell, x0, y0):
                 plate = x + (0.9 if mirrored else 2.7)
                 wire(cell, "M2", riser_a, y + 1.15, riser_a, y + 1.95, 0.29)
                 stack(cell, riser_a, y + 1.95, "M2", "M5")
-                link = y + CAP_Y + UNIT_CAP + 0.6 if above else y + CAP_Y - 0.6
-                rect(cell, "M5", riser_a - 0.25, min(link, a_y) - 0.1, riser_a + 0.25, max(link, a_y) + 0.1)
+                side_name = "a" if net.endswith("p") else "b"
+                metal, level = strap_of(index - 1, bank_name, side_name, group, above)
+                if metal == "M5":
+                    link = y + CAP_Y + UNIT_CAP + 0.6 if level > CAP_Y else y + CAP_Y - 0.6
+                    rect(cell, "M5", riser_a - 0.25, min(link, y + level) - 0.1, riser_a + 0.25, max(link, y + level) + 0.1)
+                elif metal == "M4" and level != PAD_Y:
+                    wire(cell, "M4", riser_a, y + PAD_Y, riser_a, y + level, 0.2)
                 wire(cell, "M2", riser_g, y + 1.15, riser_g, g_y, 0.29)
                 rect(cell, "V2", riser_g - 0.095, g_y - 0.095, riser_g + 0.095, g_y + 0.095)
                 rect(cell, "M3", riser_g - 0.145, g_y - 0.145, riser_g + 0.145, g_y + 0.145)
-                side_name = "a" if net.endswith("p") else "b"
                 place_name = ROUTES[net][column // 2] if group in joined else None
-                side_key = (side_name, bank_name, group, place_name)
-                low, high = segments.get(side_key, (1e9, -1e9))
-                segments[side_key] = (min(low, riser_a, plate), max(high, riser_a, plate))
+                if metal is not None:
+                    side_key = (side_name, bank_name, group, place_name, metal, level)
+                    ends = (riser_a, plate) if metal == "M5" else (riser_a,)
+                    low, high = segments.get(side_key, (1e9, -1e9))
+                    segments[side_key] = (min(low, *ends), max(high, *ends))
                 gk = ("g", bank_name, group)
                 low, high = segments.get(gk, (1e9, -1e9))
                 segments[gk] = (min(low, riser_g), max(high, riser_g))
             for key, (low, high) in segments.items():
-                track_y = g_tracks[(bank_name, key[2])] if key[0] == "g" else a_y
-                if key in buses:
-                    low, high = min(low, buses[key]), max(high, buses[key])
-                    via(cell, "M3" if key[0] == "g" else "M4", buses[key], track_y)
-                    use_bus(key, track_y)
-                wire(cell, "M3" if key[0] == "g" else "M5", low, track_y, high, track_y, 0.2)
+                if key[0] == "g":
+                    metal, track_y, bus_key = "M3", g_tracks[(bank_name, key[2])], key
+                else:
+                    metal, track_y, bus_key = key[4], y + key[5], key[:4]
+                # bank I's d0 straps run on towards the middle of the row, for the wiring of its units
+                if key[2] == "d0" and bank_name == "I":
+                    low, high = (low, high + D0_STUB) if key[0] == "a" else (low - D0_STUB, high)
+                # and so do d4's into the free stretch of each strap line
+                if key[0] != "g" and key[2] == "d4" and key[:4] in D4_STUBS:
+                    sign = D4_STUBS[key[:4]]
+                    low, high = (low, high + D4_STUB) if sign > 0 else (low - D4_STUB, high)
+                if bus_key in buses:
+                    low, high = min(low, buses[bus_key]), max(high, buses[bus_key])
+                    via(cell, "M3" if key[0] == "g" else "M4", buses[bus_key], track_y)
+                    use_bus(bus_key, track_y)
+                # the two d2 rows' p sides meet at an edge, bank I's by a Metal4 link at the left
+                if key[2] == "d2" and key[0] == "a":
+                    edge = x0 - (D2_LINK_I if bank_name == "I" else D2_LINK_Q)
+                    low = min(low, edge)
+                    if metal == "M5":
+                        via(cell, "M4", edge, track_y)
+                    d2_links.setdefault((bank_name, "a"), []).append((edge, track_y))
+                elif key[2] == "d2" and key[0] == "b" and bank_name == "Q":
+                    d2_links.setdefault(("Q", "b"), []).append((centre, track_y))
+                wire(cell, metal, low, track_y, high, track_y, 0.29 if key[0] != "g" and key[5] == PAD_Y else 0.2)
+    for ends in d2_links.values():
+        (x, low), (_, high) = min(ends, key=lambda end: end[1]), max(ends, key=lambda end: end[1])
+        wire(cell, "M4", x, low, x, high, 0.2)
     # substrate ties: both edges and the centre line
     for x in (x0 - 5.6, x0 + 8 * COLUMN + CENTRE_GAP / 2 - 0.5, x0 + width + 4.6):
         tap(cell, "ptap1", x, array_y, 1, array_top - array_y)
@@ -569,7 +648,7 @@ def bank(cell, x0, y0):
                 wire(cell, "M1", other_end, bend, centre, bend, 0.3)
                 wire(cell, "M1", centre, bend, centre, array_top - 0.5, 0.3)
         edge_tap = x0 - 5.1 if bank_name == "I" else x0 + width + 5.1
-        cap_y = array_top + 10.5
+        cap_y = array_top + 14.0
         cap_x = edge_tap - 1.2 - PARK_C if bank_name == "I" else edge_tap + 1.2
         pins = cap(cell, cap_x, cap_y, PARK_C)
         wire(cell, "M3", pins["top"][0], pins["top"][1], outer, pins["top"][1], 0.3)
@@ -583,19 +662,38 @@ def bank(cell, x0, y0):
         stack(cell, x, array_y + 0.5, "M1", "M2")
         stack(cell, x, tracks["vss"], "M2", "M4")
     # joins of the sides split over two buses, above the array
+    levels = []
     for k, (side_name, bank_name, group, first, second) in enumerate(
             [(side_name, bank_name, group, first, second)
              for side_name, bank_name, first, second in (("a", "I", "L", "C"), ("b", "I", "C", "R"), ("a", "Q", "L", "R"))
              for group in joined]):
-        level = array_top + 1.0 + JOIN_PITCH * k
+        level = array_top + 1.0 + 2 * JOIN_PITCH * k
+        if k > 0:
+            levels.append(level - JOIN_PITCH)
         ends = [buses[(side_name, bank_name, group, place_name)] for place_name in (first, second)]
         wire(cell, "M5", ends[0], level, ends[1], level, 0.2)
         for place_name, end in zip((first, second), ends):
             via(cell, "M4", end, level)
             use_bus((side_name, bank_name, group, place_name), level)
+    # vss tracks between the joins, tied to the vss verticals between the buses, and those tied down
+    # to the substrate ties at both edges
+    low, high = min(shields), max(shields)
+    for level in levels:
+        wire(cell, "M5", low, level, high, level, 0.2)
+        for x in shields:
+            via(cell, "M4", x, level)
+    # The shields start at the lowest bused row, since d1's and d2's rows below carry bank Q's straps
+    # across the centre gap on Metal4.
+    lowest = min(low for key, (low, _) in bus_span.items() if key[0] in "ab")
+    for x in shields:
+        wire(cell, "M4", x, lowest, x, max(levels), 0.2)
+    for x, edge in ((buses[("a", "I", "d3", "L")] + SHIELD_PITCH, x0 - 5.6), (buses[("b", "I", "d3", "R")] - SHIELD_PITCH, x0 + width + 5.6)):
+        wire(cell, "M4", x, array_y + 0.5, x, lowest, 0.2)
+        stack(cell, x, array_y + 0.5, "M1", "M4")
+        wire(cell, "M1", x, array_y + 0.5, edge, array_y + 0.5, 0.3)
     # bus verticals
     for key, (low, high) in bus_span.items():
-        wire(cell, "M4", buses[key], low, buses[key], high, 0.2)
+        wire(cell, "M4", buses[key], low, buses[key], high, REFERENCE_BUS if key[1:3] == ("Q", "d4") else 0.2)
     return {"tracks": tracks, "drivers": drivers, "row_ends": row_ends, "vdd_track": vdd_track, "drops": drops,
             "top": array_top, "bottom": bottoms[0], "column_x": column_x, "width": width,
             "driver_y": driver_y}
