@@ -232,18 +232,27 @@ COLUMN = 3.6
 ROW = 4.9
 CENTRE_GAP = 14.0
 COLUMNS = ["ip", "ip", "qp", "qp", "qn", "qn", "in", "in", "qn", "qn", "ip", "ip", "in", "in", "qp", "qp"]
+# Rows from the bottom. d1, the mixed row and d2 sit below the bused groups, so no bus passes their
+# rows, and d3 sits at the top, so that its buses up to the joins stay short.
 ROWS = ["d1", "mixed", "d2", "d2", "d4", "d4", "d4", "d4", "d4", "d4", "d4", "d4", "d3", "d3", "d3", "d3"]
 # In the mixed row each run holds either both d0 units or the two half units, so none of these
 # single-row groups needs a bus.
 MIXED = {"ip": ["d0", "d0", "hf", "hs"], "in": ["hf", "hs", "d0", "d0"], "qp": ["hf", "hs", "d0", "d0"],
          "qn": ["d0", "d0", "hf", "hs"]}
-# The switched nodes' straps run on Metal5 in the gaps between the rows of plates, since their
-# capacitance stays in series with an off unit and eats into the reach. Rows alternate, so a gap
-# holds the straps of one bank only and no strap runs along the other bank's plates. Each plate
-# reaches its strap with a short Metal5 link. Along a row the p and n sides of a bank take turns,
-# so each run's strap leaves for a bus at the left edge, in the centre gap or at the right edge,
-# whichever it reaches without passing a run of the bank's other side. A side split over two buses
-# has them joined above the array.
+# The switched nodes' straps run in the gaps between the rows of plates, since their capacitance
+# stays in series with an off unit and eats into the reach. An off node must also see the same
+# capacitance whatever the other groups do, and about the same wiring per unit in every group, or
+# the steps no longer scale with the unit count.
+#
+# d4 and d3: rows alternate, so a gap holds the Metal5 straps of one bank only, and the one gap with
+# two groups of a bank in it holds bank Q's d4 and d3, which the reference bank never switches.
+# Along a row the p and n sides of a bank take turns, so each run's strap leaves for a bus at the
+# left edge, in the centre gap or at the right edge, whichever it reaches without passing a run of
+# the bank's other side. A side split over two buses has them joined above the array, and a vss
+# track runs between any two of these buses and between any two joins.
+#
+# d1 and d2 are strapped along their own rows: bank I on Metal5 in the gaps, bank Q on Metal4 under
+# the plates. The gap between the two d2 rows holds one strap for both rows' n sides.
 STRAP_ABOVE = 4.85
 STRAP_BELOW = 0.75
 # bus of each run, by run index
@@ -252,11 +261,20 @@ BUS_PITCH = 2.0
 GATE_PITCH = 0.8
 SHIELD_PITCH = 1.0
 JOIN_PITCH = 0.75
-# d1 and d2 are strapped along their own rows: bank I on Metal5 in the gaps, bank Q on Metal4
-# under the plates. The gap between the two d2 rows holds one strap for their n sides.
 ALONG_ROW = ["d2", "d1"]
 SHARED_GAP = 5.3
 Q_LEVELS = (1.3, 2.6)
+PAD_Y = 1.95
+D2_LINK_I = 3.6
+D2_LINK_Q = 1.0
+# Bank I's d0 straps and both banks' d4 straps run on past their last unit, into free stretches of
+# their strap lines, to bring the wiring per unit of d0 and d4 up to that of d1 to d3.
+D0_STUB = 12.0
+D4_STUB = 6.4
+D4_STUBS = {("a", "I", "d4", "L"): 1, ("b", "I", "d4", "C"): -1, ("a", "Q", "d4", "R"): -1, ("b", "Q", "d4", "C"): 1}
+# The reference bank's d4 is its only group that is off, and wider buses give its off nodes the
+# capacitance that centres the reference between codes 00000 and 11111.
+REFERENCE_BUS = 0.8
 PARK_TRACKS = {"I": 2.75, "Q": 1.4}
 G_TRACK = 4.05
 TRACK_PITCH = 0.55
@@ -333,17 +351,6 @@ def tap(cell, kind, x, y, w, l):
     place(cell, pcell(kind, w=f"{w}u", l=f"{l}u"), x, y)
 
 
-PAD_Y = 1.95
-D0_STUB = 12.0
-D4_STUB = 6.4
-# The reference bank's d4 is its only group that is off, and wider buses give its off nodes the
-# capacitance that centres the reference between codes 00000 and 11111.
-REFERENCE_BUS = 0.8
-D4_STUBS = {("a", "I", "d4", "L"): 1, ("b", "I", "d4", "C"): -1, ("a", "Q", "d4", "R"): -1, ("b", "Q", "d4", "C"): 1}
-D2_LINK_I = 3.6
-D2_LINK_Q = 1.0
-
-
 def strap_of(row, bank_name, side_name, group, above):
     """The metal and height in the row of the strap that a unit's switched node joins, or None."""
     if group in ("hf", "hs"):
@@ -406,7 +413,7 @@ def bank(cell, x0, y0):
              + [("a", "Q", g, "R") for g in joined])
     middle = ([("b", "I", g, "C") for g in joined] + [("b", "Q", g, "C") for g in joined]
               + [("a", "I", g, "C") for g in joined])
-    # a vss track between two switched-node buses side by side
+    # a vss track between any two switched-node buses side by side
     shields = []
 
     def lay_out(keys, x, sign):
@@ -493,7 +500,8 @@ def bank(cell, x0, y0):
                 metal, level = strap_of(index - 1, bank_name, side_name, group, above)
                 if metal == "M5":
                     link = y + CAP_Y + UNIT_CAP + 0.6 if level > CAP_Y else y + CAP_Y - 0.6
-                    rect(cell, "M5", riser_a - 0.25, min(link, y + level) - 0.1, riser_a + 0.25, max(link, y + level) + 0.1)
+                    rect(cell, "M5", riser_a - 0.25, min(link, y + level) - 0.1,
+                         riser_a + 0.25, max(link, y + level) + 0.1)
                 elif metal == "M4" and level != PAD_Y:
                     wire(cell, "M4", riser_a, y + PAD_Y, riser_a, y + level, 0.2)
                 wire(cell, "M2", riser_g, y + 1.15, riser_g, g_y, 0.29)
@@ -513,10 +521,9 @@ def bank(cell, x0, y0):
                     metal, track_y, bus_key = "M3", g_tracks[(bank_name, key[2])], key
                 else:
                     metal, track_y, bus_key = key[4], y + key[5], key[:4]
-                # bank I's d0 straps run on towards the middle of the row, for the wiring of its units
+                # stubs
                 if key[2] == "d0" and bank_name == "I":
                     low, high = (low, high + D0_STUB) if key[0] == "a" else (low - D0_STUB, high)
-                # and so do d4's into the free stretch of each strap line
                 if key[0] != "g" and key[2] == "d4" and key[:4] in D4_STUBS:
                     sign = D4_STUBS[key[:4]]
                     low, high = (low, high + D4_STUB) if sign > 0 else (low - D4_STUB, high)
@@ -524,7 +531,7 @@ def bank(cell, x0, y0):
                     low, high = min(low, buses[bus_key]), max(high, buses[bus_key])
                     via(cell, "M3" if key[0] == "g" else "M4", buses[bus_key], track_y)
                     use_bus(bus_key, track_y)
-                # the two d2 rows' p sides meet at an edge, bank I's by a Metal4 link at the left
+                # The two d2 rows' p sides meet at the left edge, and bank Q's n sides in the centre gap.
                 if key[2] == "d2" and key[0] == "a":
                     edge = x0 - (D2_LINK_I if bank_name == "I" else D2_LINK_Q)
                     low = min(low, edge)
@@ -687,7 +694,8 @@ def bank(cell, x0, y0):
     lowest = min(low for key, (low, _) in bus_span.items() if key[0] in "ab")
     for x in shields:
         wire(cell, "M4", x, lowest, x, max(levels), 0.2)
-    for x, edge in ((buses[("a", "I", "d3", "L")] + SHIELD_PITCH, x0 - 5.6), (buses[("b", "I", "d3", "R")] - SHIELD_PITCH, x0 + width + 5.6)):
+    for x, edge in ((buses[("a", "I", "d3", "L")] + SHIELD_PITCH, x0 - 5.6),
+                    (buses[("b", "I", "d3", "R")] - SHIELD_PITCH, x0 + width + 5.6)):
         wire(cell, "M4", x, array_y + 0.5, x, lowest, 0.2)
         stack(cell, x, array_y + 0.5, "M1", "M4")
         wire(cell, "M1", x, array_y + 0.5, edge, array_y + 0.5, 0.3)
