@@ -487,6 +487,25 @@ quadrature. In the extraction the switched-node buses of neighbouring groups cou
 20 fF in bank I and 22 to 33 fF in bank Q, as much as a small group's own capacitors, so an off
 node's capacitance to ground depends on the state of the next group and the steps no longer scale
 with the unit count. We take that coupling as the cause from the netlist; no run with those
-capacitors removed was made. The fix is a bus layout that holds each group's off node to its own
-units (spaced buses or a grounded track between them), which goes with the redrawn qcore and is
-not in this design yet. The misses stay in the sweep's table and in ``signoff/pending``.
+capacitors removed was made. The reach bench now steps every code, and on 072a263's layout its
+largest differential nonlinearity is 1.95 LSB at tt and 1.86 at slow_cold (extracted qcore), with
+the step from code 7 to 8 the widest. The redrawn bank of 0789128 (next entry) brings bank I's
+coupling between groups under 0.4 fF and the largest DNL to 0.30 LSB at tt and 0.31 at slow_cold
+(``signoff sim signoff/qcore.toml reach``, extracted). The sweep has not been rerun on it, so the
+misses stay in its table and in ``signoff/pending``.
+
+Shielded trim buses starved the small groups
+--------------------------------------------
+A first redraw kept the old bus routing and put a vss track beside every switched-node bus, join
+and strap. Bank I's coupling between groups fell to 0.4 fF, but the steps were still uneven, now
+from each group's own wiring: d0 read 1.60 LSB and d1 1.27 LSB, the largest DNL was 2.6 LSB and
+the reach fell to 1.8% at tt (reach bench on an uncommitted draw, extracted). Every group ran the
+same buses up to the joins above the array whatever its size, and a grounded track turns all of a
+bus's coupling into capacitance to ground, so d1's off nodes carried several times the wiring per
+unit of d4's. Straps along every row for every group did no better (1.8%), since a strap the
+length of the row beside the plates costs more than d4's share of a bus. The bank now straps d1
+and d2 along their own rows below the bused groups, keeps buses, joins and vss tracks for d4 and
+d3 only, puts d3 in the top rows where its buses are short, and runs d0's and d4's straps on
+until every group carries about the same wiring per unit. The reference bank's d4 buses are
+wider, which centres the reference between codes 00000 and 11111 and holds the reach at 2.59% at
+fast_hot.
