@@ -5,6 +5,7 @@ import re
 import sys
 
 NODE = re.compile(r"^xbank([iq])_x(d[0-4]|hf|hs)_([ab])$")
+TANK = {"ip": ("i", "a"), "in": ("i", "b"), "qp": ("q", "a"), "qn": ("q", "b")}
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 
 
@@ -15,18 +16,21 @@ def value_of(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
-def couplings(path):
-    found = []
-    with open(path) as netlist:
-        for line in netlist:
-            fields = line.split()
-            if len(fields) < 4 or not fields[0][0] in "cC":
-                continue
-            ends = [NODE.match(name.lower()) for name in fields[1:3]]
-            if not all(ends):
-                continue
-            found.append(([end.groups() for end in ends], value_of(fields[3]) * 1e15))
-    return found
+def switched_nodes(lines):
+    """Each switched node as (bank, group, side). Magic leaves the names off bank I's half units,
+    whose gates are tied to vss, so a node that reaches a tank through a sub-unit's cap_cmim and
+    has no name of its own is taken as a half unit."""
+    nodes = {}
+    for fields in lines:
+        if fields[0][0] in "xX" and "cap_cmim" in fields and "w=1.3u" in fields:
+            top, bottom = fields[1].lower(), fields[2].lower()
+            match = NODE.match(bottom)
+            if match:
+                nodes[bottom] = match.groups()
+            elif top in TANK and bottom not in TANK:
+                bank, side = TANK[top]
+                nodes[bottom] = (bank, "half", side)
+    return nodes
 
 
 def main():
@@ -34,8 +38,16 @@ def main():
     parser.add_argument("netlist", nargs="?", default="build/extracted/qcore_merged.spice")
     parser.add_argument("--top", type=int, default=10, help="largest couplings listed")
     args = parser.parse_args()
-    found = couplings(args.netlist)
-    if not found:
+    with open(args.netlist) as netlist:
+        lines = [line.split() for line in netlist if line.strip() and not line.startswith("*")]
+    nodes = switched_nodes(lines)
+    found = []
+    for fields in lines:
+        if fields[0][0] in "cC" and len(fields) >= 4:
+            ends = [nodes.get(name.lower()) for name in fields[1:3]]
+            if all(ends):
+                found.append((ends, value_of(fields[3]) * 1e15))
+    if not nodes or not found:
         sys.exit(f"no switched-node capacitors in {args.netlist}")
 
     # bank I's groups against each other, bank Q's, and bank I's against bank Q's
@@ -48,7 +60,7 @@ def main():
         print(f"{title}: largest {largest:.2f} fF")
         for fF, ends in chosen[:args.top]:
             names = " - ".join(f"{bank.upper()} {group} {side}" for bank, group, side in ends)
-            print(f"  {names:24s} {fF:7.2f} fF")
+            print(f"  {names:26s} {fF:7.2f} fF")
 
 
 if __name__ == "__main__":
