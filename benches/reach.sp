@@ -91,6 +91,12 @@ alter @Vqn[acmag] = 0.5
 ac lin 1 5e9 5e9
 let c[2] = imag((i(Vqn) - i(Vqp))/2)/w
 
+* the reference bank's switched half step, against the mean step of tank I
+let supply = c[4]
+alter Vhs dc = $&supply
+ac lin 1 5e9 5e9
+let half = imag((i(Vqn) - i(Vqp))/2)/w - c[2]
+
 let down = 100*(c[2] - c[0])/c[3]
 let up = 100*(c[1] - c[2])/c[3]
 let reach = down
@@ -134,5 +140,7 @@ let dnl_max_lsb = abs(dnl_max)
 echo "lsb_ff = $&lsb_ff"
 echo "dnl_signed_lsb = $&dnl_max"
 echo "dnl_max_lsb = $&dnl_max_lsb"
+let half_step_lsb = half/lsb
+echo "half_step_lsb = $&half_step_lsb"
 .endc
 .end
