@@ -509,3 +509,17 @@ d3 only, puts d3 in the top rows where its buses are short, and runs d0's and d4
 until every group carries about the same wiring per unit. The reference bank's d4 buses are
 wider, which centres the reference between codes 00000 and 11111 and holds the reach at 2.59% at
 fast_hot.
+
+Search decided on unsettled or near-null leads at slow_cold
+-----------------------------------------------------------
+With the redrawn bank two of the four worst points of the sweep at slow_cold still ended more
+than half a step plus 0.2 degrees from quadrature (``signoff sim signoff/berquadcal.toml cal
+--corner slow_cold``, 0789128's extraction): +1.75% at 1.09 degrees on code 8 and -2.5% at
+0.81 degrees on code 26. The static leads at the codes involved (a design copy of
+``benches/core.sp`` with the code and half step set, ``design/ngrun.py --extracted``) show
+even steps: 1.01 degrees from code 7 to 8 and 0.85 from 25 to 26, with a half step of 0.51 and
+0.49 degrees. At +1.75% the bit-3 trial read 90.7 degrees at code 8 with the half step on, 12 ns
+after the code jumped down from 16, where the static lead is 89.40, so the search kept bit 3 and
+code 7 (89.90 degrees) was out of its reach. At -2.5% the bit-1 trial at code 26 read 89.82
+degrees (static 89.67) and the decision went against it, which is within the detector's
+residual offset; code 25 holds 90.03. Neither has a fix in this design.
