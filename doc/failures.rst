@@ -491,8 +491,10 @@ capacitors removed was made. The reach bench now steps every code, and on 072a26
 largest differential nonlinearity is 1.95 LSB at tt and 1.86 at slow_cold (extracted qcore), with
 the step from code 7 to 8 the widest. The redrawn bank of 0789128 (next entry) brings bank I's
 coupling between groups under 0.4 fF and the largest DNL to 0.30 LSB at tt and 0.31 at slow_cold
-(``signoff sim signoff/qcore.toml reach``, extracted). The sweep has not been rerun on it, so the
-misses stay in its table and in ``signoff/pending``.
+(``signoff sim signoff/qcore.toml reach``, extracted). Of the nine points that missed, run one at a
+time on that extraction (``signoff sim signoff/berquadcal.toml cal``), seven now end 0.05 to 0.51
+degrees from quadrature, inside the bound, and two stay out (see the last entry). The whole sweep
+has not been rerun, so its table and ``signoff/pending`` still hold the earlier misses.
 
 Shielded trim buses starved the small groups
 --------------------------------------------
