@@ -487,6 +487,41 @@ quadrature. In the extraction the switched-node buses of neighbouring groups cou
 20 fF in bank I and 22 to 33 fF in bank Q, as much as a small group's own capacitors, so an off
 node's capacitance to ground depends on the state of the next group and the steps no longer scale
 with the unit count. We take that coupling as the cause from the netlist; no run with those
-capacitors removed was made. The fix is a bus layout that holds each group's off node to its own
-units (spaced buses or a grounded track between them), which goes with the redrawn qcore and is
-not in this design yet. The misses stay in the sweep's table and in ``signoff/pending``.
+capacitors removed was made. The reach bench now steps every code, and on 072a263's layout its
+largest differential nonlinearity is 1.95 LSB at tt and 1.86 at slow_cold (extracted qcore), with
+the step from code 7 to 8 the widest. The redrawn bank of 0789128 (next entry) brings bank I's
+coupling between groups under 0.4 fF and the largest DNL to 0.30 LSB at tt and 0.31 at slow_cold
+(``signoff sim signoff/qcore.toml reach``, extracted). Of the nine points that missed, run one at a
+time on that extraction (``signoff sim signoff/berquadcal.toml cal``), seven now end 0.05 to 0.51
+degrees from quadrature, inside the bound, and two stay out (see the last entry). The whole sweep
+has not been rerun, so its table and ``signoff/pending`` still hold the earlier misses.
+
+Shielded trim buses starved the small groups
+--------------------------------------------
+A first redraw kept the old bus routing and put a vss track beside every switched-node bus, join
+and strap. Bank I's coupling between groups fell to 0.4 fF, but the steps were still uneven, now
+from each group's own wiring: d0 read 1.60 LSB and d1 1.27 LSB, the largest DNL was 2.6 LSB and
+the reach fell to 1.8% at tt (reach bench on an uncommitted draw, extracted). Every group ran the
+same buses up to the joins above the array whatever its size, and a grounded track turns all of a
+bus's coupling into capacitance to ground, so d1's off nodes carried several times the wiring per
+unit of d4's. Straps along every row for every group did no better (1.8%), since a strap the
+length of the row beside the plates costs more than d4's share of a bus. The bank now straps d1
+and d2 along their own rows below the bused groups, keeps buses, joins and vss tracks for d4 and
+d3 only, puts d3 in the top rows where its buses are short, and runs d0's and d4's straps on
+until every group carries about the same wiring per unit. The reference bank's d4 buses are
+wider, which centres the reference between codes 00000 and 11111 and holds the reach at 2.59% at
+fast_hot.
+
+Search decided on unsettled or near-null leads at slow_cold
+-----------------------------------------------------------
+With the redrawn bank two of the four worst points of the sweep at slow_cold still ended more
+than half a step plus 0.2 degrees from quadrature (``signoff sim signoff/berquadcal.toml cal
+--corner slow_cold``, 0789128's extraction): +1.75% at 1.09 degrees on code 8 and -2.5% at
+0.81 degrees on code 26. The static leads at the codes involved (a design copy of
+``benches/core.sp`` with the code and half step set, ``design/ngrun.py --extracted``) show
+even steps: 1.01 degrees from code 7 to 8 and 0.85 from 25 to 26, with a half step of 0.51 and
+0.49 degrees. At +1.75% the bit-3 trial read 90.7 degrees at code 8 with the half step on, 12 ns
+after the code jumped down from 16, where the static lead is 89.40, so the search kept bit 3 and
+code 7 (89.90 degrees) was out of its reach. At -2.5% the bit-1 trial at code 26 read 89.82
+degrees (static 89.67) and the decision went against it, which is within the detector's
+residual offset; code 25 holds 90.03. Neither has a fix in this design.
