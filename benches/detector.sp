@@ -96,10 +96,12 @@ destroy all
 * The comparator fires on the falling clock edges at 6 + 8k ns, and the logic uses the one in
 * each phase B, at 22 + 16k ns. Each level is the mean over the 5 GHz period that ends 50 ps
 * before an edge, so the comparator has not yet begun to evaluate.
-* Steps of 10 ps, 20 to a 5 GHz period. Every figure is a ratio of readings taken at the same
-* point of the clock and of the 5 GHz period, which the clock holds fixed.
+* Steps of 20 ps, 10 to a 5 GHz period. Every figure is a ratio of readings taken at the same
+* point of the clock and of the 5 GHz period, which the clock holds fixed. Against 10 ps steps the
+* gain reads 1.4 to 2.2% lower at slow_cold and fast_hot and the wake-up within 0.006 degrees, at
+* half the CPU time.
 save v(detp) v(detn) v(xcmp.gp) v(xcmp.gn) i(vdet) v(cmp)
-tran 10p 422.1n 0 10p
+tran 20p 422.1n 0 20p
 let vin = v(xcmp.gp) - v(xcmp.gn)
 let vout = v(detp) - v(detn)
 meas tran wake avg vin from=21.75n to=21.95n

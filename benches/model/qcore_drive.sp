@@ -31,10 +31,12 @@ Xqcore ip in qp qn vtail_core vtail_cpl vbase en d4 d3 d2 d1 d0 hs vdd 0 qcore
 .control
 set wr_singlescale
 set wr_vecnames
+* Steps of 2 ps, 100 to a 5 GHz period. Against 1 ps steps the card's values moved by under 0.1%
+* at tt, at two thirds of the CPU time.
 foreach level $amplitudes
   alterparam amp=$level
   reset
-  tran 1p $stop 0 1p
+  tran 2p $stop 0 2p
   let vip = v(ip)
   let vin = v(in)
   let vqp = v(qp)
