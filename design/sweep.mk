@@ -20,6 +20,8 @@ plots: plot-deps
 
 # Whole-circuit calibration sweeps, about 200 CPU-s a run, JOBS at once. ASYM_CAL_ARGS and
 # CAL_MC_ARGS take the scripts' options, such as --corners tt --asym 0.02,-0.02 or --count 2.
+# Each target redraws and re-extracts qcore first, deleting the extraction while it does, so run
+# them one at a time and not beside anything else that simulates the extraction.
 ASYM_CAL_ARGS ?=
 CAL_MC_ARGS ?=
 

@@ -525,3 +525,12 @@ after the code jumped down from 16, where the static lead is 89.40, so the searc
 code 7 (89.90 degrees) was out of its reach. At -2.5% the bit-1 trial at code 26 read 89.82
 degrees (static 89.67) and the decision went against it, which is within the detector's
 residual offset; code 25 holds 90.03. Neither has a fix in this design.
+
+Two sweeps started together lost every run of one
+-------------------------------------------------
+``make asymmetry-cal`` and ``make cal-mc`` were started a second apart. Each target runs ``make
+build`` first, which redraws qcore and deletes its extraction before writing it again, so the
+cal-mc runs that started while the second target was extracting found no netlist, and all 42
+ended as failed runs with no figures. The sweep scripts count such runs as failures and print no
+statistics from them. The targets now say that they must run one at a time, and the lost sweep
+was run again with ``design/cal_mc.py`` directly once the build had finished.
