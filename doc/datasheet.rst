@@ -66,7 +66,7 @@ Operating conditions
    * - Calibration clock
      - 125 MHz
    * - Tank asymmetry that the trim removes
-     - about +/-2.5% of the tank capacitance (2.62% reach at worst on the drawn core)
+     - about +/-2.5% of the tank capacitance (2.59% reach at worst on the drawn core)
 
 Power-up and calibration
 ------------------------
@@ -339,8 +339,8 @@ Area
      - Area (um2)
      - Source
    * - qcore (both cores, both coupling pairs, both banks)
-     - 42,836 (187.3 x 228.7 um)
-     - drawn, ``signoff run signoff/qcore.toml`` on d2d0e88 (``qcore.area_um2``)
+     - 43,491 (187.3 x 232.2 um)
+     - drawn, ``signoff run signoff/qcore.toml`` on 9fa62de (``qcore.area_um2``)
    * - sar_cal
      - 1,727 of standard cells in a 3,919 um2 core
      - routed by the ``flow`` bench on sg13g2_stdcell

@@ -145,17 +145,20 @@ mirrored order about the centre line, the tails and switches are mirrored below 
 banks share their rows, I and Q holding the same group in every row. The bank's tank columns run
 in pairs, ip ip qp qp qn qn in in | qn qn ip ip in in qp qp, so each tank node has one neighbour
 of each node of the other tank and the coupling between the tanks cancels differentially, and
-every group spreads over all four pairs of its bank. Each pair's switched-node strap runs on
-Metal5 to a bus at an array edge or in the centre gap, one track per bank in each gap between
-rows. Dummy caps fill the top and bottom rows of the bank. Each pair drops to the tank tracks on
+every group spreads over all four pairs of its bank. The rows hold, from the bottom, d1, the
+mixed row of d0 and the half units, two rows of d2, eight of d4 and four of d3. The switched
+nodes of d1 and d2 are strapped along their own rows, and those of d4 and d3 run to buses at the
+array edges and in the 14 um centre gap, at 2 um pitch with a vss track between any two of them
+and between their joins above the array. Each group then carries about the same wiring per unit,
+and no off node couples to another group's. Dummy caps fill the top and bottom rows of the bank. Each pair drops to the tank tracks on
 one TopMetal2 strap of the same length. The four tank tracks run on Metal4 in the order ip, in,
 qp, qn, 2 um wide and equally long, with equal crossings. The centroid is not complete: the two
 half-step units sit one column apart and the dummies are rows only.
 
-`signoff run signoff/qcore.toml` on d2d0e88 gives zero DRC errors, an LVS match and a C-only extraction,
-and its planted fault (the trim sub-unit cell without its Via1) fails LVS. qcore is
-187.3 x 228.7 um, 42,836 um2 (signoff's `qcore.area_um2`), with 2,648 fF of extracted wiring
-capacitance. The
+`signoff run signoff/qcore.toml` on 9fa62de gives zero DRC errors, an LVS match and a C-only
+extraction. Its planted faults (the trim sub-unit cell without its Via1, and the d4 and d3 buses
+back at 0.6 um pitch without their vss tracks) fail LVS and `bank_dnl`. qcore is 187.3 x 232.2 um,
+43,491 um2 (signoff's `qcore.area_um2`), with 2,606 fF of extracted wiring capacitance. The
 extraction that the whole-circuit benches run is Magic's netlist with the drawn array's parallel
 sub-units merged back into devices with m (`make extract`, `scripts/merge_parallel.py`), which
 keeps every wiring capacitor and moved the cal figures at slow_cold by under 0.002 degrees and
@@ -171,10 +174,18 @@ C(ip,qp) + C(in,qn) - C(ip,qn) - C(in,qp) is -1.0 fF (it was +46.9 fF with I I Q
 columns). The four tank nodes carry 122.0 to 124.2 fF of wiring each. On the core bench at
 midscale (extracted, untrimmed, run with the bias of f4900d0 before its last change) the lead is
 88.0 degrees at tt and the swings of I and Q are 0.6% apart, against 99.3 degrees and 14% with
-the earlier columns. The regrouped buses cost
-reach: trim_reach is 2.62% at fast_hot against the 2.5% row (the same qcore sign-off), and the
-step from 01111 to 10000 is 2.39 fF against a 1.67 fF LSB (a one-off deck on the extraction
-at tt, not committed).
+the earlier columns. Those figures predate the redrawn buses, and the core bench was not run at
+midscale again for them.
+
+The reach bench steps tank I through every code, and its largest differential nonlinearity is
+0.30, 0.31 and 0.31 LSB at tt, slow_cold and fast_hot (row `bank_dnl`, 0.4 LSB at most), with
+trim_reach 2.98%, 3.26% and 2.59% (the same qcore sign-off on 9fa62de, extracted). Before the
+buses were redrawn the switched-node buses of neighbouring groups coupled by up to 19.7 fF in bank
+I and 33.1 fF in bank Q, and the largest DNL was 1.95, 1.87 and 2.00 LSB, with the step from code
+7 to code 8 the widest. Now the largest coupling between two groups of bank I is 0.40 fF
+(`python3 design/bank_coupling.py build/extracted/qcore_merged.spice`). Bank Q's one gap between
+a d4 and a d3 strap has no vss track (5.4 fF), since a track there pulled on bank I's plates and
+took the reach at fast_hot under 2.5%, and the reference bank never switches either group.
 
 ## Design notes
 
@@ -409,58 +420,52 @@ benches and their results are in `doc/design_benches.rst`, the design review's f
 
 ## Simulation time
 
-Machines differ by more than twice, so the cost is budgeted as CPU time against the first
-cut's calibration run on the same machine, each run alone, one after the other:
+Machines differ by more than twice, so the cost is budgeted as CPU time against the first cut's
+calibration run on the same machine: the cal bench of 53864be at slow_cold with +2% on tank I
+(`signoff sim signoff/berquadcal.toml cal --corner slow_cold --at asym=0.02 --samples 0` in a
+clone of 53864be, one thread). The budget for a whole sign-off is ten such runs.
 
-| Run (slow_cold, +2% on tank I, alone, one thread) | CPU time | Against the first cut |
+These figures were all taken on one 8-core machine on the same day, as user CPU time from
+`/usr/bin/time`, with other simulations running beside them:
+
+| Run | CPU time | First-cut runs |
 |---|---|---|
-| First cut's cal bench (`signoff sim ... cal` in a clone of 53864be) | 664.7 s | 100% |
-| Cal bench now, extracted qcore with parallel sub-units merged (`signoff sim ... --samples 0`, a777ba6) | 204.5 s | 30.8% |
+| First cut's cal bench, slow_cold, +2% on tank I (53864be) | 546.8 s | 1.00 |
+| Whole `signoff run signoff/berquadcal.toml` (072a263) | 6,600 s (54 s system, 22 min 26 s wall) | 12.1 |
+| Cal bench now, mean of the 42 runs of `make cal-mc` (072a263) | 221 s a run | 0.40 |
+| Detector bench, slow_cold and its two crossings (`signoff sim ... detector`) | 144 s a run | 0.26 |
+| Offset bench, five samples at slow_cold (`signoff sim ... offset --samples 5`) | 16.8 s a sample | 0.03 |
+| Core bench, slow_cold and its four variants (`signoff sim ... core`) | 66 s a run | 0.12 |
 
-That is inside the budget of 35%. The first cut spent its time on 129,551 time points, most of
-them forced by the kick's breakpoints every 10 ps. The bench now holds each kick draw for 100 ps
-and stops the kick at 12 ns, once the tanks have started, takes trapezoidal steps of at most
-4.5 ps with reltol 1e-3, abstol 1e-9 and vntol 1e-5, and ends at 138 ns, the least that leaves
-10 ns of held state after cal_done now that the check trial puts cal_done at about 122 ns. The
-figures above were timed with the record ending at 130 ns, and 8 ns more of the held state
-should add about 6%, which is 32.7% of the first cut's cost (estimated, not run). The
-extraction's parallel MOS sub-units are merged, either way round. Profiled at slow_cold before
-the bank's columns were regrouped, a run had 1,370 equations, took about 3.8 Newton iterations a
-time point and spent 84% of its time loading the devices. The same pair of runs with two other
-simulations on the machine gave 681.9 s for the first cut and 195.4 s for the bench at 5 ps
-steps (28.7%).
+The whole sign-off is over its budget of ten first-cut runs, and it stands in `signoff/pending`
+as `signoff_cost`. By the wall time of its runs, the 17 cal runs (five without mismatch, twelve
+mismatch samples that the locked rows draw) take about half of it, the 60 offset samples about a
+seventh, and the detector, model, core and phase-noise benches and the three fault reruns most of
+the rest. The faults rerun the phase-noise bench and the core bench at three corners each (215 s
+of wall time). The logic bench, the reset test and the flow take under 2% together.
 
-The cheaper settings were checked on the final circuit (a777ba6's circuit, extracted qcore) at
+Two cheaper settings were tried on design copies and not taken. The offset bench at 20 ps steps
+in place of 12.5 ps saved 20% of its time and read the same five offsets, about 170 CPU-seconds
+of a sign-off. The detector bench at 20 ps steps in place of 10 ps saved 53%, about 300
+CPU-seconds, but moved the gain by -1.4% at slow_cold and -1.8% at 105 C, which is a quarter of
+the hot crossing's margin over 1.0 V/rad. Neither closes the gap of about 1,100 CPU-seconds, and
+the cal bench's step is set by its accuracy (below).
+
+The cal bench takes trapezoidal steps of at most 4.5 ps with reltol 1e-3, abstol 1e-9 and vntol
+1e-5, holds each kick draw for 100 ps, stops the kick at 12 ns once the tanks have started, and
+ends at 138 ns, the least that leaves 10 ns of held state after cal_done at about 121 ns. The
+first cut spent its time on 129,551 time points, most of them forced by the kick's breakpoints
+every 10 ps. The cheaper settings were checked on a777ba6's circuit (extracted qcore) at
 slow_cold with +2% on tank I. The same cal bench with the first cut's settings (gear, reltol
 1e-4, 2 ps steps, a kick draw every 10 ps for the whole record) gave 0.041 degrees after
 calibration and 4.7416 GHz, and the bench as it stands gave 0.049 degrees and 4.7384 GHz, so
 0.008 degrees and 0.067% apart against the allowed 0.05 degrees and 0.1%. Both ended on code 7.
-At 5 ps steps the frequency was 0.101% apart, which is why the step is 4.5 ps. The logic's
-schedule is unchanged, so every compare has its two cycles, and the held state is checked
-steady in every run.
+At 5 ps steps the frequency was 0.101% apart, which is why the step is 4.5 ps. Profiled at
+slow_cold before the bank's columns were regrouped, a run had 1,370 equations, took about 3.8
+Newton iterations a time point and spent 84% of its time loading the devices.
 
-The whole `signoff run signoff/berquadcal.toml` on 7cac1e6, with every bench, the model and
-phase-noise benches at three corners, the logic bench, the reset test, the flow and the three
-fault reruns, took 11 minutes 38 seconds on 8 cores and 4,116 CPU-seconds of user time (43 s of
-system time) with its runs beside each other: 6.2 first-cut cal runs against the budget of 10.
-The faults took 221 s of that run's wall time. Run alone on this machine, the model bench takes
-about 150 CPU-seconds a corner (about 60 of them in the transistor core), the phase-noise bench
-about 90, the flow 74 (61 s of wall time on 2 cores), the logic bench 13 and the reset test 6.
-Each bench's `minutes` keeps at least 2.5 times its slowest run in that sign-off (phase_noise
-92 s of wall time against 8 minutes). `make asymmetry-sweep` is outside CI: 26 model bench runs,
-4,437 CPU-seconds on f7ce0f8. `make asymmetry-cal` (42 cal runs) and `make cal-mc` (42, with
-the two runs without mismatch) are outside CI as well, at about 200 CPU-seconds a run, so each
-takes about 70 minutes with the default two runs at once.
+Each bench's `minutes` keeps at least 2.5 times its slowest run in the sign-off above (cal 311 s
+of wall time against 20 minutes). `make asymmetry-sweep` (26 model bench runs), `make
+asymmetry-cal` and `make cal-mc` (42 cal runs each, about 9,300 CPU-seconds) are outside CI.
 
-The chopped detector's benches cost more than the detector bench of that run (about 22
-CPU-seconds a corner). `benches/detector.sp` takes about 110 CPU-seconds a corner, since it reads
-settled values 200 ns after the wake-up and after the phase step, and it runs at four corners and
-crossings. `benches/offset.sp` takes about 19 CPU-seconds a sample, and the row `detector_offset`
-draws 30 samples at two corners, 1,051 CPU-seconds in `make offsets` on c349173. Together that
-adds about 1,500 CPU-seconds to a whole sign-off, an estimated 8.5 first-cut cal runs in all; a
-whole sign-off with them was not run.
-
-The whole `.ci/run`, in a fresh clone of 49942a2 with CI=true, passed in 13 minutes 16 seconds
-on the same 8-core machine and used 4,474 CPU-seconds of user time, 6.7 first-cut cal runs, build
-and tests included. On a 2-core machine 2.5 times slower that is an estimated 93 minutes, inside
-the 120-minute limit but over the 30 minutes that CI aims at.
+CI_TIME_PARAGRAPH
