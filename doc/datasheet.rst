@@ -298,9 +298,8 @@ Before the chop it was 1.8 degrees at 1 sigma. The sign-off holds every one of i
 at tt and slow_cold within +/-0.8 degrees (row ``detector_offset``).
 
 The whole calibration was run over 20 mismatch seeds that no sign-off row draws (200001 to
-200020), with +2% on tank I, on the extracted qcore with the logic co-simulated (``make cal-mc
-JOBS=6`` on 072a263, ``doc/cal_mc.csv``). The error is the lead of I over Q less 90 degrees after
-cal_done:
+200020), with +2% on tank I, on the extracted qcore with the logic co-simulated (``make cal-mc`` on
+93dc272, ``doc/cal_mc.csv``). The error is the lead of I over Q less 90 degrees after cal_done:
 
 .. list-table::
    :header-rows: 1
@@ -312,22 +311,32 @@ cal_done:
      - Above 1.0 deg
      - Above 3.0 deg
    * - tt
-     - +0.04
-     - 1.64
-     - -1.43
-     - 1 of 20
+     - -0.24
+     - 1.66
+     - -1.65
+     - 2 of 20
      - 0 of 20
    * - slow_cold
-     - -0.30
-     - 2.17
-     - -1.74
+     - -0.62
+     - 1.56
+     - -1.67
      - 4 of 20
      - 0 of 20
 
 Every part stays inside the 3.0-degree limit, but the spread is about twice what the offset
-above gives. The worst parts all end on code 8, where the drawn bank's step from code 7 is about
-three steps wide, and the same parts move by up to -0.164 degrees at power-down (slow_cold), more
-than the 0.1 degrees held without mismatch. Both are open items of the drawn bank.
+above gives, and the worst parts all end on code 8 with the lead below 90 degrees. The same parts
+move by up to -0.134 degrees at power-down (slow_cold), more than the 0.1 degrees held without
+mismatch.
+
+Over asymmetry, with no mismatch, the calibration was run from -2.5% to +2.5% on tank I in 0.25%
+steps (``make asymmetry-cal`` on 93dc272, extracted qcore, logic co-simulated,
+``doc/asymmetry_cal.csv``). The plot gives the error after calibration beside the untrimmed one:
+
+.. image:: asymmetry_cal.png
+
+38 of the 42 points end within half a step plus 0.2 degrees of quadrature (0.69 degrees at
+slow_cold, 0.70 at tt). The four others end 0.76 to 1.09 degrees below it, the worst at
+slow_cold and +1.75%. Both figures are open items, described below.
 
 Area
 ----
@@ -397,14 +406,15 @@ synchroniser's output clears the sequencer, released on a clock edge.
 Open items
 ----------
 
-Three items stand open in the project's pending list. The first decision after power-up reads
-0.116 degrees from its settled value at slow_cold, against the project row's 0.1 degrees, because
-the detector's common-mode loop is still settling 16 ns after wake-up. The detector's input
+The project's pending list holds five items. The first decision after power-up reads 0.116
+degrees from its settled value at slow_cold, against the project row's 0.1 degrees, because the
+detector's common-mode loop is still settling 16 ns after wake-up. The detector's input
 capacitance still changes at power-down, by up to 1.61 fF per node and 0.42 fF per tank, against
-the rule that it must not change; the held lead moves by at most 0.093 degrees over the
-asymmetry sweep, within the project row's 0.1 degrees. And the drawn bank's steps are uneven in
-the extraction, so that at some asymmetries the calibration ends a whole step or more from the
-null (9 of 42 points of the asymmetry sweep, up to 1.85 degrees). Every binding row still holds
-with margin, but an integrator should expect up to about 2 degrees at unlucky asymmetries until
-the bank is redrawn. The amplitude imbalance after calibration (2.82% against 2%) and the logic
-bench's error at 3 sigma (1.21 against 1.0 degrees) are stretch rows and are missed.
+the rule that it must not change. The search's bit-3 trial reads the tanks 12 ns after the code
+has jumped by 8 steps, before they have settled, so at some asymmetries and parts the search keeps
+a bit that it should drop and ends up to about 1.7 degrees below quadrature (four of 42 points of
+the asymmetry sweep past their bound, and the code-8 parts of the mismatch runs). Those parts
+also move by up to 0.134 degrees at power-down. Finally, the whole sign-off costs more CPU time
+than its budget of ten first-cut calibration runs. Every binding row still holds with margin, but
+an integrator should expect up to about 2 degrees on unlucky parts. The amplitude imbalance after
+calibration (2.82% against 2%) and the logic bench's error at 3 sigma (1.21 against 1.0 degrees) are stretch rows and are missed.

@@ -962,29 +962,34 @@ corner the script prints the mean of the error after calibration (the lead minus
 signed), three standard deviations of that error about its mean, the largest error in magnitude,
 and how many seeds end above 1.0 and above 3.0 degrees. The table goes to ``doc/cal_mc.csv``.
 
-The asymmetry sweep ran in full on the circuit of c5d365a (chopped detector, sampling comparator,
-the logic with its check trial), with ``python3 design/asymmetry_cal.py --corners slow_cold,tt
---jobs 5`` beside a whole sign-off. The mismatch sweep ran on 072a263, which holds the same
-circuit, benches and logic as c5d365a (only sign-off rows and documents differ), as ``make cal-mc JOBS=6``
-beside two single-bench runs.
+Both sweeps ran in full on 93dc272 (the redrawn bank, the chopped detector, the sampling
+comparator and the logic with its check trial), ``make asymmetry-cal JOBS=3`` and
+``design/cal_mc.py --jobs 3`` side by side.
 
 .. image:: asymmetry_cal.png
 
-The untrimmed lead falls by 3.89 degrees per percent at slow_cold and 3.98 at tt, which makes half
-a step 0.49 and 0.50 degrees and the bounds 0.69 and 0.70 degrees. 33 of the 42 points end
-inside their bound, and every run passes the held-state and check-trial checks. The nine misses
-(seven at slow_cold, two at tt) are listed in ``doc/asymmetry_cal.csv`` and end 0.69 to 1.85
-degrees from quadrature, all with the lead below 90 degrees. Reading the leads trial by trial
-(the lead over the 5 ns before each decision against the bit that the logic kept), three of the
-210 decisions went against the lead, at slow_cold with -0.75% and -2.5% and at tt with -1.5%,
-each with the tanks 0.06 to 0.16 degrees from quadrature. Every other decision agreed with it. The
-misses come from the drawn bank, whose steps are uneven in the extraction, so that a decision
-near the null can leave the code a whole step or more away (the failure notes, "Trim bank steps
-uneven on the drawn core"). The worst, 1.85 degrees at slow_cold and +1.75%, sits where the step
-from code 7 to code 8 is about three steps wide. The power-down shift stayed within -0.093 and
-+0.021 degrees at every point, and cal_done at 120.65 ns. The sweep took 11,776 CPU-seconds.
+The untrimmed lead falls by 4.01 degrees per percent at tt and 3.92 at slow_cold, which makes half
+a step 0.50 and 0.49 degrees and the bounds 0.70 and 0.69 degrees. 38 of the 42 points end inside
+their bound, and every run passes the held-state and check-trial checks. The four misses are
+listed in ``doc/asymmetry_cal.csv``: slow_cold at +1.75% (1.09 degrees, code 8) and -2.5% (0.81,
+code 26), tt at +2.5% (0.81, code 4) and -2.25% (0.76, code 25), all with the lead below 90
+degrees. The error after calibration averages -0.11 degrees at tt and -0.30 at slow_cold over the
+sweep. The slow_cold misses were read trial by trial (failure notes, "Search decided on
+unsettled or near-null leads at slow_cold"). At +1.75% the bit-3 trial read the tanks 12 ns after
+an 8-step jump of the code, 1.3 degrees from their static lead, and at -2.5% a decision went
+against a lead 0.18 degrees from quadrature, within the detector's residual offset. The tt misses
+were not read trial by trial. The power-down shift stayed within -0.055 and +0.022 degrees at
+every point, and cal_done at 120.65 ns. The sweep took 7,226 CPU-seconds.
 
-``make cal-mc JOBS=6`` on 072a263 (extracted qcore, logic co-simulated, +2% on tank I) gave:
+On c5d365a, before the bank's buses were redrawn, the same sweep (``python3
+design/asymmetry_cal.py --corners slow_cold,tt --jobs 5``) ended 33 of 42 points inside their
+bound, and the nine misses reached 1.85 degrees at slow_cold and +1.75%, where the step from code 7
+to code 8 was about three steps wide (failure notes, "Trim bank steps uneven on the drawn core").
+Read trial by trial, three of its 210 decisions went against the lead, each with the tanks 0.06 to
+0.16 degrees from quadrature.
+
+``design/cal_mc.py --jobs 3`` on 93dc272 (extracted qcore, logic co-simulated, +2% on tank I)
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -997,30 +1002,31 @@ from code 7 to code 8 is about three steps wide. The power-down shift stayed wit
      - Above 3.0 deg
      - No mismatch (deg)
    * - tt
-     - +0.039
-     - 1.643
-     - -1.428 (seed 200017, code 8)
-     - 1 of 20
+     - -0.243
+     - 1.655
+     - -1.650 (seed 200017, code 8)
+     - 2 of 20
      - 0 of 20
-     - -0.363
+     - +0.293
    * - slow_cold
-     - -0.300
-     - 2.167
-     - -1.737 (seed 200003, code 8)
+     - -0.616
+     - 1.563
+     - -1.665 (seed 200006, code 8)
      - 4 of 20
      - 0 of 20
-     - +0.048
+     - -0.146
 
 All 42 runs passed the held-state and check-trial checks, and cal_done came at 120.65 ns in each.
-The final codes spread from 3 to 8 at tt and from 4 to 8 at slow_cold, with the untrimmed error
-between 6.47 and 12.32 degrees. Five of the six parts above 0.9 degrees end on code 8, four of
-them below the null, where the step from code 7 to code 8 is about three steps wide. The spread
-is about twice the offset's (3 sigma 0.73 and 0.84 degrees in ``make offsets``), so the drawn
-bank's uneven steps are the larger share of it. The power-down shift stayed within -0.164 and
-+0.065 degrees. The four parts past 0.1 degrees (-0.164, -0.121 and -0.103 at slow_cold, -0.13 at
-tt) end on code 8 or code 4, after a large last step, whose off nodes are still settling when the
-check trial reads. They are listed in ``signoff/pending`` as ``powerdown_shift_mismatch``. The 42
-runs took 9,283 CPU-seconds.
+The final codes spread from 2 to 10, with the untrimmed error between 6.17 and 11.94 degrees.
+Seven of the eight parts above 0.9 degrees end on code 8, all below the null. The spread is about
+twice the offset's (3 sigma 0.73 and 0.84 degrees in ``make offsets``). The power-down shift
+stayed within -0.134 and +0.068 degrees, and the four parts past 0.1 degrees (-0.134, -0.107 and
+-0.106 at slow_cold, -0.122 at tt) end on code 8 or 6. They are listed in ``signoff/pending`` as
+``powerdown_shift_mismatch``. The 42 runs took 7,113 CPU-seconds.
+
+The same sweep on 072a263, before the bank's buses were redrawn (``make cal-mc JOBS=6``), gave a
+mean of +0.04 and -0.30 degrees, 3 sigma of 1.64 and 2.17 degrees and a worst of -1.43 and -1.74
+degrees at tt and slow_cold, with five of the six parts above 0.9 degrees on code 8 as well.
 
 Chopped detector
 ----------------

@@ -262,43 +262,51 @@ in `doc/design_benches.rst`.
 
 `make asymmetry-cal` runs the whole-circuit calibration with no mismatch from -2.5% to +2.5% on
 tank I in 0.25% steps at tt and slow_cold, and judges each point against half a step plus
-0.2 degrees (0.69 degrees at slow_cold, 0.70 at tt). On c5d365a (extracted qcore, logic
-co-simulated) 33 of the 42 points end inside it. The nine misses end 0.69 to 1.85 degrees from
-quadrature, all with the lead below 90 degrees, and they stay in the table as listed misses
-(`doc/asymmetry_cal.csv`, plot in the datasheet). Read trial by trial against the lead that the
-tanks held over each decision, three of the sweep's 210 decisions went against it (slow_cold at
--0.75% and -2.5%, tt at -1.5%), each with the tanks 0.06 to 0.16 degrees from quadrature. What turns a near-null decision into
-a whole step or more is the drawn bank, whose steps are uneven in the extraction. At slow_cold and -1.5%, switching d0 on moved
-the lead by -1.47 degrees and d1 alone by -1.28 degrees, so code 22 sat between codes 20 and 21,
-and the step from code 7 to code 8 is about three steps wide. The switched-node buses of
-neighbouring groups couple by 17 to 33 fF in the extraction, as much as a small group's own
-capacitors, so an off node's capacitance depends on the next group's state. The same point on the
-schematic core ends 0.27 degrees from quadrature. The fix belongs to a redrawn bank (spaced or
-shielded buses), and the item stands in `signoff/pending` as `asymmetry_cal`. The two slow_cold
-points where the search turns closest to the null, -1.5% (the trial at code 20 read 0.04 degrees
-from quadrature right after the search turned down at 24) and +1%, are the project rows
-`quad_error_turn_neg` and `quad_error_turn_pos`.
+0.2 degrees (0.69 degrees at slow_cold, 0.70 at tt). On 93dc272 (redrawn bank, extracted qcore,
+logic co-simulated) 38 of the 42 points end inside it (`doc/asymmetry_cal.csv`, plot in the
+datasheet). The four misses stay in the table as listed misses, all with the lead below 90
+degrees:
 
-`make cal-mc JOBS=6` on 072a263 ran the whole circuit (extracted qcore, logic co-simulated) with
-+2% on tank I at 20 mismatch seeds that no sign-off row draws (200001 to 200020). The error after
+| Corner | Asymmetry | Error after calibration (deg) | Bound (deg) | Final code |
+|---|---|---|---|---|
+| slow_cold | +1.75% | -1.09 | 0.69 | 8 |
+| slow_cold | -2.5% | -0.81 | 0.69 | 26 |
+| tt | +2.5% | -0.81 | 0.70 | 4 |
+| tt | -2.25% | -0.76 | 0.70 | 25 |
+
+On c5d365a, before the bank's buses were redrawn, 33 points ended inside and the nine misses
+reached 1.85 degrees, from steps that the switched-node buses of neighbouring groups made uneven
+(the layout section above). With even steps the search itself is what is left. The errors lean
+negative (mean -0.11 degrees at tt and -0.30 at slow_cold over the sweep), and at slow_cold and
++1.75% the bit-3 trial read 90.7 degrees at code 8, 12 ns after the code had jumped down from 16,
+where the static lead at that code is 89.40 degrees. The tanks had not settled from the jump, so
+the search kept bit 3 and could not reach code 7 (89.90 degrees). At slow_cold and -2.5% the bit-1
+decision went against a lead 0.18 degrees from quadrature, inside the detector's residual offset.
+The item stands in `signoff/pending` as `asymmetry_cal`. The two slow_cold points where the search
+turned closest to the null in the sweep on c5d365a, -1.5% and +1%, are the project rows
+`quad_error_turn_neg` and `quad_error_turn_pos` (0.16 and 0.05 degrees in this sweep).
+
+`make cal-mc` on 93dc272 ran the whole circuit (extracted qcore, logic co-simulated) with +2% on
+tank I at 20 mismatch seeds that no sign-off row draws (200001 to 200020). The error after
 calibration is the lead of I over Q less 90 degrees (`doc/cal_mc.csv`):
 
 | Corner | Mean (deg) | 3 sigma about the mean (deg) | Worst (deg) | Above 1.0 deg | Above 3.0 deg | No mismatch (deg) |
 |---|---|---|---|---|---|---|
-| tt | +0.04 | 1.64 | -1.43 | 1 of 20 | 0 of 20 | -0.36 |
-| slow_cold | -0.30 | 2.17 | -1.74 | 4 of 20 | 0 of 20 | +0.05 |
+| tt | -0.24 | 1.66 | -1.65 | 2 of 20 | 0 of 20 | +0.29 |
+| slow_cold | -0.62 | 1.56 | -1.67 | 4 of 20 | 0 of 20 | -0.15 |
 
-Every run held a steady state after cal_done at 120.65 ns. The spread is about twice what the
-detector's offset gives on its own (3 sigma 0.73 and 0.84 degrees), and the four worst parts
-(-1.74, -1.66 and -1.16 degrees at slow_cold, -1.43 at tt) all end on code 8 below the null. That
-is the bank's wide step from code 7 to code 8 again, so the uneven steps of the drawn bank are the
-larger share of the spread. The same parts give the largest power-down shifts, -0.164 degrees at
-slow_cold and -0.13 at tt, past the 0.1 degrees that `powerdown_shift` holds without mismatch,
-because the last step is the wide one and the bank's off nodes are still settling when the check
-trial reads. That stands in `signoff/pending` as `powerdown_shift_mismatch`. The 42 runs took
-9,283 CPU-seconds, six at once.
+Every run held a steady state after cal_done at 120.65 ns. The redrawn bank cut the 3 sigma at
+slow_cold from 2.17 degrees (072a263) to 1.56 but left tt at 1.66, and the mean moved further
+below zero. Seven of the eight parts above 0.9 degrees end on code 8, below the null, as the
+slow_cold +1.75% point did, where the trials were read one by one. We take the same unsettled
+bit-3 trial as their cause; the mismatch runs were not read trial by trial. The spread is about twice what the detector's offset gives on
+its own (3 sigma 0.73 and 0.84 degrees). The same code-8 parts give the largest power-down
+shifts, -0.134 degrees at slow_cold and -0.122 at tt, past the 0.1 degrees that `powerdown_shift`
+holds without mismatch, since the check trial too reads the tanks while they still settle from
+the last step. That stands in `signoff/pending` as `powerdown_shift_mismatch`. The 42 runs took
+7,113 CPU-seconds and the asymmetry sweep 7,226, three runs of each at once, side by side.
 
-The power-down shift stays within -0.093 and +0.021 degrees over the sweep. It grows with the
+The power-down shift stays within -0.055 and +0.022 degrees over the asymmetry sweep. It grows with the
 last step of the code, because the check trial's window opens 6 ns after the final code is set
 and the bank's off nodes are still settling then (about 0.01 degrees per ns at slow_cold), so the
 figure holds some of the bank's settling as well as the power-down.
