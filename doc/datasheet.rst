@@ -105,18 +105,18 @@ which is the standby figure.
 .. image:: cal_transient.png
 
 The plot is the calibration at tt with +2% on tank I, from the cal bench of the sign-off run of
-cdbc32e (transistors with the extracted qcore, logic co-simulated), drawn by ``make plots``. The
-code ends on 7 and the error held after cal_done is 0.363 degrees.
+90c2ed2 (transistors with the extracted qcore, logic co-simulated), drawn by ``make plots``. The
+code ends on 5 and the error held after cal_done is 0.293 degrees.
 
 Performance
 -----------
 
 Every row of the specification and every project row, with its least, typical and greatest
 figure over the corners and mismatch samples it runs at, and where the figure comes from, from
-``signoff run signoff/berquadcal.toml`` on cdbc32e, which ended SIGNOFF OPEN with one project row
+``signoff run signoff/berquadcal.toml`` on 90c2ed2, which ended SIGNOFF OPEN with one project row
 on the pending list (``detector_wakeup``, 0.116 degrees at slow_cold against 0.1). Every binding
-row is met. The amplitude imbalance after calibration is a stretch row and is missed (2.82% at tt,
-sample 3, against 2%), and so is the logic bench's stretch row (1.21 degrees at 3 sigma against
+row is met. The amplitude imbalance after calibration is a stretch row and is missed (3.75% at
+slow_cold, sample 2, against 2%), and so is the logic bench's stretch row (1.21 degrees at 3 sigma against
 1.0). The
 corners are tt, slow_cold (ss, 1.14 V, -20 C, worst passives and HBTs) and fast_hot (ff, 1.26 V,
 105 C, best passives and HBTs). Typical is the tt figure without mismatch, or the median of the
@@ -141,7 +141,7 @@ at seven amplitudes, which gives the core's conductance and the link from that t
 the model and the transistor core at midscale with +2% on tank I, and ``agreement_pct`` compares
 the two untrimmed errors.
 
-.. list-table:: Model parameters and agreement (model bench, sign-off run of cdbc32e)
+.. list-table:: Model parameters and agreement (model bench, sign-off run of 90c2ed2)
    :header-rows: 1
    :name: model-parameters
 
@@ -155,32 +155,32 @@ the two untrimmed errors.
      - Transistor error (deg)
      - Agreement (%)
    * - tt
-     - 2.735 / 2.697
-     - 0.311 / 0.288
-     - 1.392 / 1.457
-     - 39.6 / 40.1
-     - 0.297 / 0.279
-     - -9.66
-     - -9.94
-     - 2.9
+     - 2.702 / 2.663
+     - 0.309 / 0.282
+     - 1.372 / 1.463
+     - 39.2 / 39.9
+     - 0.306 / 0.280
+     - -9.39
+     - -9.84
+     - 4.6
    * - slow_cold
-     - 2.936 / 2.892
-     - 0.354 / 0.338
-     - 1.475 / 1.535
-     - 38.8 / 39.4
-     - 0.266 / 0.250
-     - -9.70
-     - -9.67
-     - 0.3
+     - 2.897 / 2.854
+     - 0.353 / 0.331
+     - 1.454 / 1.541
+     - 38.4 / 39.2
+     - 0.276 / 0.252
+     - -9.36
+     - -9.51
+     - 1.6
    * - fast_hot
-     - 2.563 / 2.528
-     - 0.319 / 0.302
-     - 1.316 / 1.383
-     - 39.9 / 40.4
-     - 0.287 / 0.268
-     - -9.92
-     - -10.33
-     - 3.9
+     - 2.529 / 2.494
+     - 0.318 / 0.299
+     - 1.297 / 1.387
+     - 39.6 / 40.2
+     - 0.296 / 0.271
+     - -9.65
+     - -10.26
+     - 5.9
 
 .. image:: asymmetry_sweep.png
 
@@ -201,10 +201,10 @@ raised by the AM-to-PM term 1 + (mu_c/mu_o)^2 tan^2(psi) of the reference paper'
 
 .. image:: phase_noise.png
 
-At 1 MHz the estimate is -107.18 dBc/Hz at tt, -106.66 at slow_cold and -107.50 at fast_hot
-(sign-off run of cdbc32e), and -106.2 at the worst crossing (``design/model_crossings.py`` on
+At 1 MHz the estimate is -107.30 dBc/Hz at tt, -106.83 at slow_cold and -107.64 at fast_hot
+(sign-off run of 90c2ed2), and -106.2 at the worst crossing (``design/model_crossings.py`` on
 f75a15c, before the detector was chopped). The planted fault of the bias (the
-core's mirror copy at a third of its width) moves it to -96.5 to -89.3 dBc/Hz, which the sign-off
+core's mirror copy at a third of its width) moves it to -99.2 to -91.2 dBc/Hz, which the sign-off
 catches.
 
 The estimate leaves out what ngspice cannot give without a periodic noise analysis. The core's
@@ -374,7 +374,7 @@ Area
 Logic
 -----
 
-sar_cal is synthesisable SystemVerilog (``rtl/sar_cal.sv``). In the sign-off run of cdbc32e:
+sar_cal is synthesisable SystemVerilog (``rtl/sar_cal.sv``). In the sign-off run of 90c2ed2:
 
 .. list-table::
    :header-rows: 1

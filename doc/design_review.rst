@@ -6,7 +6,7 @@ specification and the plan. They worked concrete cases by hand and reported only
 failing case. A second reading of the plan and the specification added three more cases (rows
 12 to 14). A review of the first cut, with its netlists read, its benches rerun and its
 crossings simulated, added rows 15 to 25. A review of the calibrated circuit over fresh mismatch
-seeds and over asymmetry added rows 26 to 32. The table keeps each finding, the fix that the design carries, and the run that
+seeds and over asymmetry added rows 26 to 32, and the sweeps that it asked for added rows 33 to 36. The table keeps each finding, the fix that the design carries, and the run that
 covers it.
 
 .. list-table::
@@ -234,3 +234,36 @@ covers it.
      - The Python packages go into a virtual environment under build/ (``make deps``), and CI
        installs the venv module from Debian where it is missing.
      - ``.ci/run`` with only the system PATH and an empty HOME
+   * - 33
+     - Over 20 fresh seeds the calibrated error spread to 3 sigma of 1.64 and 2.17 degrees at tt
+       and slow_cold, twice the offset's share, and 9 of 42 points of the asymmetry sweep missed
+       half a step plus 0.2 degrees, up to 1.85 degrees: the drawn bank's steps were uneven
+       (largest DNL 1.9 to 2.0 LSB), since the switched-node buses of neighbouring groups coupled
+       by up to 20 fF in bank I and 33 fF in bank Q.
+     - serious
+     - The bank's buses are redrawn: d1 and d2 strapped along their rows, vss tracks between the
+       d4 and d3 buses and joins, and about the same wiring per unit in every group. The largest
+       DNL is 0.31 LSB, and 38 of 42 sweep points end inside the bound.
+     - row ``bank_dnl`` of the qcore sign-off and its planted fault ``layout_bus_shields``;
+       ``make asymmetry-cal`` and ``make cal-mc``
+   * - 34
+     - With even steps, the search still ends up to 1.09 degrees from quadrature at slow_cold and
+       +1.75%, and the code-8 parts of the mismatch runs up to 1.67 degrees: the bit-3 trial reads
+       the tanks 12 ns after an 8-step jump of the code, 1.3 degrees from their static lead.
+     - moderate
+     - None in this design. The limit of 3.0 degrees holds on every part run; a longer settle
+       after the large steps or a faster-settling bank would move cal_done or the bank.
+     - ``asymmetry_cal`` in the pending list; ``make asymmetry-cal`` and ``make cal-mc``
+   * - 35
+     - Parts that end after a large last step move by up to -0.134 degrees at power-down in the
+       mismatch runs, past the 0.1 degrees that ``powerdown_shift`` holds without mismatch.
+     - moderate
+     - None in this design; it follows row 34, since the check trial reads the tanks while they
+       still settle from the last step.
+     - ``powerdown_shift_mismatch`` in the pending list; ``make cal-mc``
+   * - 36
+     - The whole sign-off took 12.1 first-cut cal runs of CPU against a budget of 10.
+     - moderate
+     - The model's drive benches run at 2 ps steps and the detector bench at 20 ps, each checked
+       against the finer steps; the sign-off now takes 10.8 runs.
+     - ``signoff_cost`` in the pending list; the README's simulation-time section

@@ -71,11 +71,11 @@ The datasheet (`doc/datasheet.rst`) is what an integrator reads first.
 
 ## Results
 
-`signoff run signoff/berquadcal.toml` on cdbc32e ends SIGNOFF OPEN: 34 of its 35 row checks and
+`signoff run signoff/berquadcal.toml` on 90c2ed2 ends SIGNOFF OPEN: 34 of its 35 row checks and
 all three faults pass, and the one that fails, `detector_wakeup` (0.116 degrees against 0.1 at
 slow_cold), stands in `signoff/pending`. Every row of the specification is met. `signoff run
-signoff/qcore.toml` on d2d0e88, with the same layout, ends SIGNOFF PASS (zero DRC errors, LVS
-match, trim reach). qcore is simulated from its extracted layout (Magic's C-only extraction,
+signoff/qcore.toml` on 9fa62de, with the same layout, ends SIGNOFF PASS (zero DRC errors, LVS
+match, trim reach, bank DNL). qcore is simulated from its extracted layout (Magic's C-only extraction,
 parallel sub-units merged), the bias, detector, comparator and inductors as schematics. The
 corners are tt, slow_cold (ss, 1.14 V, -20 C) and fast_hot (ff, 1.26 V, 105 C), with three
 fixed-seed mismatch samples where the row asks for them and 30 for the detector's offset. The
@@ -84,43 +84,44 @@ ones:
 
 | Row | Limit | Result (worst) | Source |
 |---|---|---|---|
-| Frequency | 4.5 to 5.5 GHz | 4.716 to 5.137 GHz | transistors, extracted core |
+| Frequency | 4.5 to 5.5 GHz | 4.714 to 5.134 GHz | transistors, extracted core |
 | Start-up to 90% of amplitude | at most 10 ns | 6.31 ns | transistors |
-| Swing of the weaker phase | at least 0.6 Vpp | 0.798 Vpp | transistors, extracted core |
-| Quadrature error after calibration, +2% on I, every corner and sample | at most 3.0 deg | 1.70 deg | transistors, logic co-simulated |
-| The same, -2% on I, tt with mismatch | at most 3.0 deg | 0.51 deg | transistors, logic co-simulated |
-| Untrimmed error at midscale, +2% on I | printed | 6.93 to 11.28 deg | transistors |
+| Swing of the weaker phase | at least 0.6 Vpp | 0.812 Vpp | transistors, extracted core |
+| Quadrature error after calibration, +2% on I, every corner and sample | at most 3.0 deg | 0.56 deg | transistors, logic co-simulated |
+| The same, -2% on I, tt with mismatch | at most 3.0 deg | 0.60 deg | transistors, logic co-simulated |
+| Untrimmed error at midscale, +2% on I | printed | 6.62 to 11.08 deg | transistors |
 | cal_done after enable | at most 150 ns | 120.65 ns | transistors, logic co-simulated |
-| Supply power after calibration, tt | at most 12 mW | 7.99 mW | transistors |
-| Phase noise at 1 MHz | at most -100 dBc/Hz | -106.7 dBc/Hz (slow_cold) | model, Leeson estimate from .noise |
-| Phase noise at 1 MHz, tt (stretch) | at most -104 dBc/Hz | -107.2 dBc/Hz | model |
-| Model against transistors, untrimmed error at +2% | within 25% | 3.9% (fast_hot) | model, transistors |
+| Supply power after calibration, tt | at most 12 mW | 8.00 mW | transistors |
+| Phase noise at 1 MHz | at most -100 dBc/Hz | -106.8 dBc/Hz (slow_cold) | model, Leeson estimate from .noise |
+| Phase noise at 1 MHz, tt (stretch) | at most -104 dBc/Hz | -107.3 dBc/Hz | model |
+| Model against transistors, untrimmed error at +2% | within 25% | 5.9% (fast_hot) | model, transistors |
 | Logic bench failures | 0 | 0 of 200 runs | logic, model |
 | Unknown outputs after reset | 0 | 0 | logic |
 | Setup and hold slack, routed, slow and fast, 5% derate | at least 0 | 1.330 and 0.151 ns | logic |
 | Routing violations | 0 | 0 | logic |
-| Amplitude imbalance after calibration (stretch) | at most 2% | 2.82% (tt, sample 3), missed | transistors |
+| Amplitude imbalance after calibration (stretch) | at most 2% | 3.75% (slow_cold, sample 2), missed | transistors |
 
 The project's rows for the offset-cancelled search, from the same run:
 
 | Row | Limit | Result (worst) | Source |
 |---|---|---|---|
 | `detector_offset`, 30 samples at tt and slow_cold | within +/-0.8 deg | -0.50 to +0.70 deg | transistors, schematic |
-| `detector_residue`, every corner | at most 3% of the step | 0.19% | transistors, schematic |
+| `detector_residue`, every corner | at most 3% of the step | 0.21% | transistors, schematic |
 | `detector_wakeup`, every corner | at most 0.1 deg | 0.116 deg (slow_cold), missed | transistors, schematic |
-| `detector_gain_crossings`, ff at 1.14 V and 105 C | at least 1.0 V/rad | 1.093 V/rad | transistors, schematic |
-| `powerdown_shift`, every corner, +2% on I | within +/-0.1 deg | -0.004 to +0.005 deg | transistors, logic co-simulated |
-| `quad_error_turn_neg`, slow_cold, -1.5% on I, no mismatch | at most 3.0 deg | 0.95 deg | transistors, logic co-simulated |
-| `quad_error_turn_pos`, slow_cold, +1% on I, no mismatch | at most 3.0 deg | 0.69 deg | transistors, logic co-simulated |
+| `detector_gain_crossings`, ff at 1.14 V and 105 C | at least 1.0 V/rad | 1.070 V/rad | transistors, schematic |
+| `powerdown_shift`, every corner, +2% on I | within +/-0.1 deg | -0.029 to +0.001 deg | transistors, logic co-simulated |
+| `quad_error_turn_neg`, slow_cold, -1.5% on I, no mismatch | at most 3.0 deg | 0.16 deg | transistors, logic co-simulated |
+| `quad_error_turn_pos`, slow_cold, +1% on I, no mismatch | at most 3.0 deg | 0.05 deg | transistors, logic co-simulated |
 | `logic_error`, 3 sigma about zero over 156 draws | at most 1.5 deg | 1.21 deg | logic, model |
 | `logic_error_stretch` | at most 1.0 deg | 1.21 deg, missed | logic, model |
 | `standby_power`, tt, en low (printed) | none | 1.26 mW | transistors |
+| `bank_dnl` (qcore), tank I's codes, every corner | at most 0.4 LSB | 0.31 LSB | extracted qcore |
 
 The project's earlier rows (forward Vbc at the corners and two crossings, start-up in the whole
 circuit, the swing across the detector's power-down, the forced wrong rotation, the detector gain
 hot at low supply and the rppd noise check) are met as well. The three planted faults (the
 inductor without its mutual coupling, the bias's core copy at the unit width and an inverted
-decision in the logic) fail their rows, and qcore's planted layout fault fails LVS.
+decision in the logic) fail their rows, and qcore's planted layout faults fail LVS and `bank_dnl`.
 
 Every figure after calibration is read in the held state, from 4 ns after cal_done to the end of
 the record, and the cal post script fails a run unless the detector stays down, the half step
@@ -369,34 +370,34 @@ then runs one calibration at tt with +2% on tank I (`--samples 0`, no mismatch).
 post script, then signoff's verdict on each row that the run bears on. Those lines say "met on
 the schematic" because the bias, detector, comparator and inductors are schematics, even though
 qcore is its extraction, and the run ends with "Not a sign-off", since only `signoff run` signs
-off. The figures, with what the same run printed in the sign-off of cdbc32e:
+off. The figures, with what the same run printed in the sign-off of 90c2ed2:
 
 | Figure | Meaning | tt, +2% |
 |---|---|---|
-| `kick_density_pa` | noise current of the start-up kick across each tank at 5 GHz (pA/rtHz), from .noise before the transient | 6.73001 |
-| `tank_i_90_ns` | enable to tank I holding 90% of its amplitude (ns) | 5.281 |
-| `tank_q_90_ns` | the same for tank Q (ns) | 4.917 |
+| `kick_density_pa` | noise current of the start-up kick across each tank at 5 GHz (pA/rtHz), from .noise before the transient | 6.68575 |
+| `tank_i_90_ns` | enable to tank I holding 90% of its amplitude (ns) | 5.284 |
+| `tank_q_90_ns` | the same for tank Q (ns) | 4.920 |
 | `window_open_ns` | enable to the detector's wake-up, pd falling (ns) | 16.659 |
-| `startup_ns` | the later of the two start-up times (ns) | 5.281 |
-| `untrimmed_error_deg` | distance of the lead from 90 degrees at midscale, half step on, 8 to 16 ns after pd falls | 9.344 |
-| `untrimmed_lead_deg` | that lead, signed (deg) | 80.656 |
-| `held_swing_drift_pct` | change of the weaker swing between the two halves of the held window (%) | 0.004 |
-| `held_phase_drift_deg` | change of the lead between the two halves (deg) | 0.0002 |
-| `held_current_drift_pct` | change of the supply current between the two halves (%) | 0.066 |
-| `swing_change_pct` | change of the weaker swing from the 6 ns before cal_done to the held state (%) | 0.509 |
-| `quad_error_deg` | the headline: distance of the held lead from 90 degrees, detector down | 0.363 |
-| `lead_deg` | held lead of I over Q (deg) | 89.637 |
+| `startup_ns` | the later of the two start-up times (ns) | 5.284 |
+| `untrimmed_error_deg` | distance of the lead from 90 degrees at midscale, half step on, 8 to 16 ns after pd falls | 9.260 |
+| `untrimmed_lead_deg` | that lead, signed (deg) | 80.740 |
+| `held_swing_drift_pct` | change of the weaker swing between the two halves of the held window (%) | 0.003 |
+| `held_phase_drift_deg` | change of the lead between the two halves (deg) | 0.0006 |
+| `held_current_drift_pct` | change of the supply current between the two halves (%) | 0.069 |
+| `swing_change_pct` | change of the weaker swing from the 6 ns before cal_done to the held state (%) | 0.520 |
+| `quad_error_deg` | the headline: distance of the held lead from 90 degrees, detector down | 0.293 |
+| `lead_deg` | held lead of I over Q (deg) | 90.293 |
 | `rotation` | 1 while I leads Q | 1 |
-| `code_final` | held code, 16 at midscale | 7 |
+| `code_final` | held code, 16 at midscale | 5 |
 | `cal_done_ns` | enable to cal_done (ns) | 120.649 |
-| `power_mw` | supply power held after calibration, the IP's supply and its reference current (mW) | 8.038 |
-| `amp_imbalance_pct` | difference of the I and Q swings held (%) | 1.024 |
-| `freq_ghz` | held frequency (GHz) | 4.9179 |
+| `power_mw` | supply power held after calibration, the IP's supply and its reference current (mW) | 8.044 |
+| `amp_imbalance_pct` | difference of the I and Q swings held (%) | 0.934 |
+| `freq_ghz` | held frequency (GHz) | 4.9166 |
 | `standby_mw` | supply power with en low, before enable (mW) | 1.2576 |
-| `check_lead_deg` | lead over the last 10 ns of the check trial, final code, half step off, detector on (deg) | 89.632 |
-| `powerdown_shift_deg` | held lead minus that check lead, what the power-down alone moves (deg) | 0.005 |
+| `check_lead_deg` | lead over the last 10 ns of the check trial, final code, half step off, detector on (deg) | 90.294 |
+| `powerdown_shift_deg` | held lead minus that check lead, what the power-down alone moves (deg) | -0.001 |
 
-A newcomer should expect the search to end on code 7 at tt with +2% on tank I, the error after
+A newcomer should expect the search to end on code 5 at tt with +2% on tank I, the error after
 calibration well under a degree and the three drift figures near zero. A run that stops
 with "cal_post:" and a reason has failed one of the checks of the held state or the check trial,
 and prints no figure after that point.
@@ -431,49 +432,54 @@ benches and their results are in `doc/design_benches.rst`, the design review's f
 Machines differ by more than twice, so the cost is budgeted as CPU time against the first cut's
 calibration run on the same machine: the cal bench of 53864be at slow_cold with +2% on tank I
 (`signoff sim signoff/berquadcal.toml cal --corner slow_cold --at asym=0.02 --samples 0` in a
-clone of 53864be, one thread). The budget for a whole sign-off is ten such runs.
-
-These figures were all taken on one 8-core machine on the same day, as user CPU time from
-`/usr/bin/time`, with other simulations running beside them:
+clone of 53864be, one thread). The budget for a whole sign-off is ten such runs. The reference
+and the whole sign-off ran side by side on one 8-core machine, and the figures are user CPU time
+from `/usr/bin/time`:
 
 | Run | CPU time | First-cut runs |
 |---|---|---|
-| First cut's cal bench, slow_cold, +2% on tank I (53864be) | 546.8 s | 1.00 |
-| Whole `signoff run signoff/berquadcal.toml` (072a263) | 6,600 s (54 s system, 22 min 26 s wall) | 12.1 |
-| Cal bench now, mean of the 42 runs of `make cal-mc` (072a263) | 221 s a run | 0.40 |
-| Detector bench, slow_cold and its two crossings (`signoff sim ... detector`) | 144 s a run | 0.26 |
-| Offset bench, five samples at slow_cold (`signoff sim ... offset --samples 5`) | 16.8 s a sample | 0.03 |
-| Core bench, slow_cold and its four variants (`signoff sim ... core`) | 66 s a run | 0.12 |
+| First cut's cal bench, slow_cold, +2% on tank I (53864be) | 481.1 s | 1.00 |
+| Whole `signoff run signoff/berquadcal.toml` (90c2ed2) | 5,210 s (42 s system, 13 min 56 s wall) | 10.8 |
+| The same on 072a263, before the two cheaper benches below, beside its own reference run (546.8 s) | 6,600 s | 12.1 |
 
-The whole sign-off is over its budget of ten first-cut runs, and it stands in `signoff/pending`
-as `signoff_cost`. By the wall time of its runs, the 17 cal runs (five without mismatch, twelve
-mismatch samples that the locked rows draw) take about half of it, the 60 offset samples about a
-seventh, and the detector, model, core and phase-noise benches and the three fault reruns most of
-the rest. The faults rerun the phase-noise bench and the core bench at three corners each (215 s
-of wall time). The logic bench, the reset test and the flow take under 2% together.
+The whole sign-off is still over its budget, and it stands in `signoff/pending` as
+`signoff_cost`. The reference itself read 464 to 547 s in three runs on the same machine that day,
+so the ratio is good to about 10%. By the wall time of its runs on 90c2ed2, the 17 cal runs (five
+without mismatch and twelve mismatch samples that the locked rows draw) take 58% of it, the 60
+offset samples 15%, the core bench 7%, the detector bench 6%, the model and phase-noise benches 8%
+together and the three fault reruns most of the rest. The logic bench, the reset test and the flow
+take under 2% together. Single runs on the same machine, each beside other simulations: a cal run
+170 to 220 s, a detector run 67 s, the model bench 95 s and the phase-noise bench 59 s a corner,
+an offset sample 16.8 s and a core run 66 s.
 
-Two cheaper settings were tried on design copies and not taken. The offset bench at 20 ps steps
-in place of 12.5 ps saved 20% of its time and read the same five offsets, about 170 CPU-seconds
-of a sign-off. The detector bench at 20 ps steps in place of 10 ps saved 53%, about 300
-CPU-seconds, but moved the gain by -1.4% at slow_cold and -1.8% at 105 C, which is a quarter of
-the hot crossing's margin over 1.0 V/rad. Neither closes the gap of about 1,100 CPU-seconds, and
-the cal bench's step is set by its accuracy (below).
+Three cheaper settings were tried, each on a design copy against the bench as it stood:
+
+| Change | Saving | Figures against the finer steps | Taken |
+|---|---|---|---|
+| Model's drive benches at 2 ps steps, not 1 ps | 36% of the model and phase-noise benches | card values within 0.1% at tt, agreement 2.93% against 2.87%, phase noise within 0.01 dB | yes |
+| Detector bench at 20 ps steps, not 10 ps | 53% of the detector bench | gain 1.4 to 2.2% lower at slow_cold and fast_hot (on the safe side of its minimum), wake-up within 0.006 degrees | yes |
+| Offset bench at 20 ps steps, not 12.5 ps | 20% of the offset rows | the same five offsets at slow_cold, but at tt all five moved by -0.2 degrees | no |
+
+The cal bench's step is set by its accuracy (below), and it has no setting left that saves as much
+as the gap of about 400 CPU-seconds without moving its figures.
 
 The cal bench takes trapezoidal steps of at most 4.5 ps with reltol 1e-3, abstol 1e-9 and vntol
 1e-5, holds each kick draw for 100 ps, stops the kick at 12 ns once the tanks have started, and
-ends at 138 ns, the least that leaves 10 ns of held state after cal_done at about 121 ns. The
+ends at 138 ns, the least that leaves 10 ns of held state after cal_done at about 121 ns. A run
+at tt on 072a263 with ngspice's `rusage` took 31,261 time points, 22 rejected, 3.2 Newton
+iterations a point and 1,586 equations, and spent 81% of its time loading devices, of which 297
+are PSP transistors (154 in the extracted qcore, 100 in the detector, 52 in the comparator). The
 first cut spent its time on 129,551 time points, most of them forced by the kick's breakpoints
 every 10 ps. The cheaper settings were checked on a777ba6's circuit (extracted qcore) at
 slow_cold with +2% on tank I. The same cal bench with the first cut's settings (gear, reltol
 1e-4, 2 ps steps, a kick draw every 10 ps for the whole record) gave 0.041 degrees after
 calibration and 4.7416 GHz, and the bench as it stands gave 0.049 degrees and 4.7384 GHz, so
 0.008 degrees and 0.067% apart against the allowed 0.05 degrees and 0.1%. Both ended on code 7.
-At 5 ps steps the frequency was 0.101% apart, which is why the step is 4.5 ps. Profiled at
-slow_cold before the bank's columns were regrouped, a run had 1,370 equations, took about 3.8
-Newton iterations a time point and spent 84% of its time loading the devices.
+At 5 ps steps the frequency was 0.101% apart, which is why the step is 4.5 ps.
 
-Each bench's `minutes` keeps at least 2.5 times its slowest run in the sign-off above (cal 311 s
-of wall time against 20 minutes). `make asymmetry-sweep` (26 model bench runs), `make
-asymmetry-cal` and `make cal-mc` (42 cal runs each, about 9,300 CPU-seconds) are outside CI.
+Each bench's `minutes` keeps at least 2.5 times its slowest run in the sign-off of 072a263, the
+slower of the two (cal 311 s of wall time against 20 minutes). `make asymmetry-sweep` (26 model
+bench runs), `make asymmetry-cal` and `make cal-mc` (42 cal runs each, 7,100 to 9,300
+CPU-seconds) are outside CI.
 
 CI_TIME_PARAGRAPH
