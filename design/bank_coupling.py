@@ -1,19 +1,15 @@
 #!/usr/bin/env python3
 """Coupling between the trim banks' switched nodes of different groups, from an extracted netlist."""
 import argparse
+import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+import merge_parallel  # noqa: E402
+
 NODE = re.compile(r"^xbank([iq])_x(d[0-4]|hf|hs)_([ab])$")
 TANK = {"ip": ("i", "a"), "in": ("i", "b"), "qp": ("q", "a"), "qn": ("q", "b")}
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
-
-
-def value_of(text):
-    match = re.match(r"^([-+0-9.e]+)([fpna]?)f?$", text.lower())
-    if not match:
-        raise ValueError(f"capacitor value {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def switched_nodes(lines):
@@ -46,7 +42,9 @@ def main():
         if fields[0][0] in "cC" and len(fields) >= 4:
             ends = [nodes.get(name.lower()) for name in fields[1:3]]
             if all(ends):
-                found.append((ends, value_of(fields[3]) * 1e15))
+                capacitance = merge_parallel.value_of(fields[3], "capacitance",
+                                                      merge_parallel.CAPACITANCE_SCALE)
+                found.append((ends, capacitance * 1e15))
     if not nodes or not found:
         sys.exit(f"no switched-node capacitors in {args.netlist}")
 

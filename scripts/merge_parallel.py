@@ -23,7 +23,7 @@ CAPACITANCE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 JUNCTION_SCALE = {"p": 1e-12, "u": 1e-6}
 
 
-def _value(text, quantity, scale):
+def value_of(text, quantity, scale):
     match = re.fullmatch(rf"([-+0-9.eE]+)([{''.join(scale)}]?)", text)
     if not match:
         raise NetlistError(f"unreadable {quantity} {text!r}")
@@ -36,7 +36,7 @@ def _mos(nets, params):
     for field in params:
         key, _, value = field.partition("=")
         if key.lower() in JUNCTIONS:
-            junctions[key.lower()] = _value(value, "junction value", JUNCTION_SCALE)
+            junctions[key.lower()] = value_of(value, "junction value", JUNCTION_SCALE)
         else:
             rest.append(field)
     if len(junctions) not in (0, len(JUNCTIONS)):
@@ -91,7 +91,7 @@ def merge(lines, heating=()):
             if key not in caps:
                 caps[key] = [name, 0.0]
                 out.append(("cap", key))
-            caps[key][1] += _value(fields[3], "capacitance", CAPACITANCE_SCALE)
+            caps[key][1] += value_of(fields[3], "capacitance", CAPACITANCE_SCALE)
         else:
             out.append(("line", line))
     text = []
