@@ -482,10 +482,11 @@ slower of the two (cal 311 s of wall time against 20 minutes). `make asymmetry-s
 bench runs), `make asymmetry-cal` and `make cal-mc` (42 cal runs each, 7,100 to 9,300
 CPU-seconds) are outside CI.
 
-The whole `.ci/run`, in a fresh clone of b16e9f9 with CI=true, an empty HOME and only the
-system PATH (so python3 is the distribution's own, which refuses pip), passed in 19 minutes 12
-seconds on the same 8-core machine, alone, and used 6,414 CPU-seconds of user time and 74 of
-system time, build, tests and both sign-offs included. berquadcal ended SIGNOFF OPEN with only
-pending items failing, and qcore SIGNOFF PASS. On a 2-core machine at half this speed that is an
-estimated 108 minutes if both cores stay busy, and somewhat more with the last long runs alone,
-which is inside the 120-minute limit with little room and far over the 30 minutes that CI aims at.
+The whole `.ci/run`, in a fresh clone of 65d4345 with CI=true, an empty HOME and only the
+system PATH (so python3 is the distribution's own, which refuses pip), passed in 17 minutes 23
+seconds on the same 8-core machine, alone, and used 5,861 CPU-seconds of user time and 70 of
+system time, build, tests and both sign-offs included (b16e9f9 took 6,414 and 74 in 19 minutes
+12 seconds the same way). berquadcal ended SIGNOFF OPEN with only pending items failing, and
+qcore SIGNOFF PASS. On a 2-core machine at half this speed that is an estimated 99 to 108 minutes
+if both cores stay busy, and somewhat more with the last long runs alone, which is inside the
+120-minute limit with little room and far over the 30 minutes that CI aims at.
